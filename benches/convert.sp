@@ -9,6 +9,8 @@ Gelrange convert: DC levels from power-up, RPS mode and one conventional convers
 * 16 flush, 17 CDAC1; -> CDAC2 during 17, 18 flush, 19 CDAC2; -> CDAC3 during 19, 20 flush,
 * 21 CDAC3. Inputs change at c10 of the frame before, after its sample.
 * The deck writes levels.txt (one row a conversion); tester/convert_post.py prints the figures.
+* Power-up: every supply and VREF ramps from 0 (settled = 0), the references with them.
+.param settled=0
 .include benches/fixture.sp
 .include netlist/gelrange.sp
 .model gelrange_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gelrange_ctrl.vvp"]

@@ -5,19 +5,38 @@
 *
 * Architecture plan, "Blocks and ports", bench: VREF 1.2 V through 10 ohm; supplies through 1 ohm;
 * CLK with 1 ns edges through 50 ohm; inputs through the specified 1 kohm; outputs loaded by kit
-* buffers. Supplies ramp from 0 in 50 ns (power-up), RST_N is released half-way between clock
-* edges at 8.5 cycles, so frame 0 (the flush) starts at the 4th rising edge after it (12 cycles)
-* and conversion n at tf0 + n us.
+* buffers. RST_N is released half-way between clock edges at 8.5 cycles, so frame 0 (the flush)
+* starts at the 4th rising edge after it (12 cycles) and conversion n at tf0 + n us.
+*
+* The deck sets the parameter settled before it includes this file (a deck without it fails):
+*   settled = 0  power-up: VDDA, VDDD and VREF ramp from 0 in 50 ns, and the ladder's taps start
+*                from 0 with them (tau ~4 us; within 1 mV only after ~30 us at tt). For the
+*                function bench, whose first conversion counts.
+*   settled = 1  settled references: every supply and VREF is at its level from the transient's
+*                initial operating point, so the ladder's taps start at their DC values, as after
+*                a long wait in reset. For the benches of steady-state figures (peak, power, the
+*                tester's trim and staircase): design review R12 found the first cut's peak and
+*                power windows inside the taps' start-up.
 .param tclk=31.25n tframe=1u trst={8.5*tclk} tf0={12*tclk}
 * KLU: a fifth less CPU than the default solver on this circuit (2 us at tt, 94 against 115 s)
 .option klu
 
-vdda_s vdda_s 0 pwl(0 0 50n {vdd})
+vdda_s vdda_s 0 pwl(0 {settled*vdd} 50n {vdd})
 rdda vdda_s VDDA 1
-vddd_s vddd_s 0 pwl(0 0 50n {vdd})
+vddd_s vddd_s 0 pwl(0 {settled*vdd} 50n {vdd})
 rddd vddd_s VDDD 1
-vref_s vref_s 0 pwl(0 0 50n {vref})
+vref_s vref_s 0 pwl(0 {settled*vref} 50n {vref})
 rref vref_s VREF 10
+
+* The controller holds every top plate at VCM in reset (prs = 1) and the comparator inputs too
+* (pre = 1), but its outputs are not yet driven in the initial operating point, where those nodes
+* would float to their leakage level (0.11 V at ff_hot). These lines give them the level that the
+* reset holds, VCM's DC value VREF/2 (0 with settled = 0, when every supply starts at 0 anyway);
+* the transient then releases them to the reset's switches.
+.ic v(xadc.top1p)={settled*vref/2} v(xadc.top1n)={settled*vref/2}
+.ic v(xadc.top2p)={settled*vref/2} v(xadc.top2n)={settled*vref/2}
+.ic v(xadc.top3p)={settled*vref/2} v(xadc.top3n)={settled*vref/2}
+.ic v(xadc.cmpp)={settled*vref/2} v(xadc.cmpn)={settled*vref/2}
 
 vclk_s clk_s 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
 rclk clk_s CLK 50

@@ -1,9 +1,11 @@
 Gelrange peak, conventional part: CDAC2, full-scale sine near Nyquist, 16 conversions
-* One of the two parts of the peak bench (tester/peak.py runs both side by side and prints the
+* One of the three parts of the peak bench (tester/peak.py runs them side by side and prints the
 * ratio). Architecture plan, "Benches", peak: a full-scale sine at 15/32 of the sample rate, 16
 * conversions in conventional mode on CDAC2; the current in each side's 1 kohm source resistance.
 * Frames: 0 flush after reset; 1..16 conventional on CDAC2. Sample n (fall c3 of frame n) at
-* phase 90 + 168.75 (n - 1) degrees, so the first lands on the sine's crest.
+* phase 90 + 168.75 (n - 1) degrees, so the first lands on the sine's crest. The references start
+* settled (settled = 1: design review R12), as in the RPS parts.
+.param settled=1
 .include benches/fixture.sp
 .include netlist/gelrange.sp
 .model gelrange_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gelrange_ctrl.vvp"]

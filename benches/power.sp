@@ -2,7 +2,9 @@ Gelrange power: analog power from VDDA and VREF, RPS mode, full-scale sine near 
 * Architecture plan, "Benches", power: tt, RPS, a full-scale sine at 15/32 of the sample rate,
 * VDDA and VREF averaged over 8 conversions after 2 of warm-up (frames 3..10; frame 0 is the
 * flush after reset). VDDD (controller and interface buffers) is the controller's power, which
-* the flow reports; it is printed here for information only.
+* the flow reports; it is printed here for information only. The references start settled
+* (settled = 1: design review R12), so no charging of the ladder's decoupling counts as power.
+.param settled=1
 .include benches/fixture.sp
 .include netlist/gelrange.sp
 .model gelrange_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gelrange_ctrl.vvp"]

@@ -6,8 +6,11 @@
 // of the two idle CDACs every eighth frame and a flush of all three after reset and after a
 // change of rps_en, sel1 or sel2.
 //
-// Reset: rst_n clears every register asynchronously (pre = 1, every other output 0). Its release
-// passes a two-flop synchroniser, then one cycle loads the mode (the rise c31 before frame 0).
+// Reset: rst_n clears every register asynchronously (pre = 1 and prs_1..3 = 1, every other output
+// 0). Its release passes a two-flop synchroniser, then one cycle loads the mode (the rise c31
+// before frame 0). prs stays 1 through frame 0, the flush, until its rise c29: in reset the top
+// plates are held at VCM, so that the flush takes no net charge from VCM (left floating, they
+// leak towards 0.11 V in a long reset at ff_hot, and the flush then pulled VCM to 0.33 V).
 //   K = 4: c0 of frame 0 (a flush) starts at the 4th rising CLK edge after RST_N rises, when
 //   RST_N changes half-way between edges.
 //
@@ -263,7 +266,7 @@ module gelrange_ctrl #(
       if (!rst_in) begin
         up_q  <= 9'd0;
         dn_q  <= 9'd0;
-        prs_q <= 1'b0;
+        prs_q <= 1'b1;                           // top plates on VCM in reset
       end else begin
         if (rise_bit & choice[k]) begin
           for (int j = 1; j <= 9; j++)           // bit j moves at rise c(24-2j)

@@ -38,6 +38,8 @@ def deck_text(root: str, header: str, netlist: str, mode, trim1: int, trim3: int
         f"Gelrange on the tester, mode {mode}",
         f".include {header}",
         f".include {netlist}",
+        "* the references start settled (benches/fixture.sp; design review R12)",
+        ".param settled=1",
         f".include {root}/benches/fixture.sp",
         f".include {root}/netlist/gelrange.sp",
         f'.model gelrange_ctrl_cosim d_cosim simulation="ivlng" '

@@ -225,7 +225,8 @@ module tb_gelrange_ctrl;
     end
   endtask
 
-  // Outputs in reset and before frame 0: pre = 1, the rest 0 (trim words not checked there).
+  // Outputs in reset and before frame 0: pre = 1 and prs = 1 (top plates held at VCM), the rest 0
+  // (trim words not checked there).
   task automatic check_reset();
     last_code = 10'd0;
     last_sl1  = 1'b0;
@@ -235,7 +236,7 @@ module tb_gelrange_ctrl;
     chk("pre/cclk/rclk", {pre, cclk, rclk}, 3'b100);
     chk("trk", {trk_3, trk_2, trk_1}, 0);
     chk("con", {con_3, con_2, con_1}, 0);
-    chk("prs", {prs_3, prs_2, prs_1}, 0);
+    chk("prs", {prs_3, prs_2, prs_1}, 3'b111);
     chk("ns", {ns_3, ns_2, ns_1}, 0);
     chk("up_1", up_1, 0); chk("dn_1", dn_1, 0);
     chk("up_2", up_2, 0); chk("dn_2", dn_2, 0);
@@ -296,7 +297,9 @@ module tb_gelrange_ctrl;
     chk("con", {con_3, con_2, con_1}, (conv && in_h(h, 9, 49)) ? 3'(1 << (k - 1)) : 3'b000);
     for (int j = 1; j <= 3; j++) begin
       logic want_prs;
-      want_prs = ((conv && k == j) || exp_flush[n]) ? in_h(h, 52, 57) :
+      // frame 0 after a reset: prs held from reset until rise c29
+      want_prs = s_rst[n]                             ? in_h(h, 0, 57) :
+                 ((conv && k == j) || exp_flush[n]) ? in_h(h, 52, 57) :
                  (exp_refresh[n] && k != j)           ? in_h(h, 54, 57) : 1'b0;
       want_dac(n, h, j, u, d);
       case (j)

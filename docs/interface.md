@@ -95,5 +95,16 @@ Flush. Frame 0 after reset, and the frame after any change of rps_en, sel1 or se
 compared at rise c31), is a flush: no range choice, no tracking, no conversion, ready low; all three
 CDACs are preset with the new mode's patterns, each in the converted CDAC's order (prs first).
 
-trim: tt_1 = trim1, tt_2 = 16, tt_3 = trim3 (synchronised, static in use).
-Reset: rst_n clears asynchronously (pre = 1, everything else 0) and is released synchronously.
+trim: tt_1 = trim1, tt_2 = 16, tt_3 = trim3 (synchronised). A change of a word starts no flush, so
+the words are static in RPS mode: change them in conventional mode (the converting CDAC is preset
+every frame, and the flush of the change back to RPS presets all three) or across a reset. In RPS
+mode a change moves the units of an idle CDAC between VCM and VSS under its floating top plates,
+up to ~17 mV for all 31 units, until that CDAC's next preset (design review R15). The production
+trim (tester/) changes the words in conventional mode only; the benches in RPS mode hold them from
+the start.
+Reset: rst_n clears asynchronously (pre = 1 and prs_1..3 = 1, everything else 0) and is released
+synchronously. prs stays 1 through frame 0, the flush, until its rise c29: in reset every CDAC's top
+plates are held at VCM (and the comparator inputs by pre), so a long reset leaves nothing floating
+and the flush takes no net charge from VCM. Left floating, the top plates leak towards 0.11 V in a
+reset at ff_hot, and the flush's short to VCM then pulled VCM from 0.58 to 0.33 V (notes, design
+failures, "peak bench: first RPS frames after reset at ff_hot").
