@@ -43,7 +43,7 @@ pending:
 	@cat signoff/pending
 
 trim: build
-	signoff sim records/long.toml trim --corner ss_cold --samples 3
+	signoff sim records/long.toml trim -j 2 --corner ss_cold --samples 3
 
 staircase: build
 	signoff sim records/long.toml staircase --corner tt

@@ -49,15 +49,24 @@ commit of the design they simulated.
 |---|---|---|---|
 | function_tt: largest code error, DC levels from power-up, tt | <= 3 LSB | 0.71 LSB | `make test` in CI (`signoff run signoff/gelrange.toml`), commit 128dfc5 |
 | function: the same at every corner | <= 3 LSB | 0.71 / 0.50 / 1.78 LSB (tt / ss_cold / ff_hot) | `make test` in CI (`signoff run signoff/gelrange.toml`), commit 128dfc5 |
-| peak_ratio: peak input current, conventional / RPS | >= 2.0 (stretch 2.4) | 0.66 / 0.60 / 0.65 (tt / ss_cold / ff_hot): missed, pending; RPS peak 761 / 765 / 759 uA against conventional 500 / 456 / 493 uA. The 761 uA is the bench's own phase step charging the input pins (no CDAC samples then); without it the RPS peak is 230 / 168 / 221 uA, ratios 2.17 / 2.72 / 2.23 (the RPS deck rerun by hand at each corner with its currents written out, not committed); presets 169 mV low after a flush (VCM sags) make the rest. Both fixes are open | `signoff sim signoff/gelrange.toml peak --corner tt,ss_cold,ff_hot`, commit 128dfc5 |
-| analog_power: VDDA and VREF at 1.8 V, 27 C, 1 MS/s | <= 50 uW | 14.9 uW (VDDA 4.5, VREF 10.4; VDDD 1.6 apart) | `make test` in CI (`signoff run signoff/gelrange.toml`), commit 128dfc5 |
-| gain_mismatch: after trim, ss_cold, 3 mismatch samples | <= 0.5 LSB | not run at its condition yet; with nominal devices (no mismatch to find) 0.00 / 0.03 / 0.10 LSB at tt / ss_cold / ff_hot, the procedure's own repeatability | the trim inside `signoff sim records/long.toml staircase --corner C`, cells of commit cf5f518; pending |
-| staircase_inl: 32 levels after trim | <= 2 LSB | 0.68 / 0.87 / 1.32 LSB (tt / ss_cold / ff_hot, nominal devices) | `signoff sim records/long.toml staircase --corner C`, cells of commit cf5f518; not in CI, so pending |
+| peak_ratio: peak input current, conventional / RPS | >= 2.0 (stretch 2.4) | 2.86 / 2.97 / 2.65 (tt / ss_cold / ff_hot), stretch met too: conventional 389 / 379 / 379 uA, RPS 136 / 128 / 143 uA (the larger of the RPS part, 16 conversions of a continuous sine, and the boundary part, 4 choices 5 mV before a crossing), references settled, nothing of the bench's own in the window | `signoff sim signoff/gelrange.toml peak --corner C` for each corner, commit 11c5f49 |
+| analog_power: VDDA and VREF at 1.8 V, 27 C, 1 MS/s | <= 50 uW | 15.2 uW (VDDA 4.5, VREF 10.6; VDDD 1.6 apart), references settled | `signoff sim signoff/gelrange.toml power --corner tt`, commit 11c5f49 |
+| gain_mismatch: after trim, ss_cold, 3 mismatch samples | <= 0.5 LSB | 0.049 / - / 0.041 LSB for samples 1 / 2 / 3 (sample 2's run was killed for memory; notes, design failures); untrimmed 0.08 / - / 0.04 LSB, so the words stay 16. The same bench on the tree just before the reset change (references settled): 0.029 to 0.049 LSB over all three samples | `signoff sim records/long.toml trim -j 1 --corner ss_cold --samples 3`, commit 11c5f49; not in CI, so pending |
+| staircase_inl: 32 levels after trim | <= 2 LSB | 0.71 / 0.87 LSB at tt / ss_cold (nominal devices, references settled); ff_hot: the run was killed for memory (notes, design failures), the first cut's 1.32 LSB (cells of commit cf5f518) stands | `signoff sim records/long.toml staircase --corner C`, commit 11c5f49; not in CI, so pending |
 | dnl, sndr, model_agreement (model) | 0.9 LSB, 54 dB, 1 LSB | no model yet | pending |
-| ctrl_reset: unknown outputs after reset, Icarus, gate level | 0 | 0 | `signoff sim signoff/gelrange.toml ctrl_flow ctrl_reset`, commit 2ce52f7 |
-| ctrl_route / ctrl_setup / ctrl_hold: stock flow, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / +0.18 / +0.13 ns | same run |
-| ctrl_power (reported, no limit) | - | 522 uW (fast corner; OpenSTA's default activity, mostly the 32 MHz clock into 145 flops) | same run |
+| ctrl_reset: unknown outputs after reset, Icarus, gate level | 0 | 0 | `signoff sim signoff/gelrange.toml ctrl_flow ctrl_reset`, the controller of commit 11c5f49 |
+| ctrl_route / ctrl_setup / ctrl_hold: stock flow, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / +0.27 / +0.09 ns | same run |
+| ctrl_power (reported, no limit) | - | 531 uW (the larger corner; OpenSTA's default activity, mostly the 32 MHz clock into the flops) | same run |
 | ctrl_bench (self-checking bench around the model) | 0 failures | no model yet | pending |
+
+The benches of steady-state figures (peak, power, and the tester's trim and staircase decks) start
+from settled references: the supplies and VREF are up in the initial operating point, so the
+ladder's taps start at their DC values (benches/fixture.sp; design review R12). convert still
+starts from a supply ramp. The controller holds every top plate at VCM in reset and through the
+first flush (since commit 11c5f49), so a long reset leaves nothing floating that the flush would
+pull VCM down with; at ff_hot the floating plates had cost the first frames after reset 277 uA
+(notes, design failures). The function and code-margin figures below and in the table are from
+commit 128dfc5, before both changes; the CI run of this change reruns them.
 
 Code margin at Vd = +/-VREF (design review R3): 17 / 18 / 15 codes (tt / ss_cold / ff_hot), the
 same CI run; every range flag of the levels 35 mV either side of both boundaries was right and the
@@ -87,23 +96,27 @@ list.
 
 ## Simulation cost
 
+Measured on commit 11c5f49 with /usr/bin/time around `signoff sim` (user CPU of ngspice and its
+children, one thread a run), while 12 to 16 ngspice runs shared the eight cores: the power bench
+(11.4 us simulated, 10 conversions and a flush at tt) took 684 CPU-s, about 60 CPU-s a conversion;
+the peak bench 2,657 / 2,497 / 2,579 CPU-s at tt / ss_cold / ff_hot. Those two rows of the table
+below are from these runs; the others are the first cut's, described next.
+
 One conversion of the whole converter at tt costs about 80 CPU-seconds (ngspice, one thread,
 KLU): a run of a flush and four conversions took 391 CPU-s and one of the flush alone 71 CPU-s
 (build/cpu, plain ngspice on the committed cells at tt, measured while other runs shared the
 machine). Loading the kit's models and expanding the ~1,400 transistors takes about 35 s of
 each run. Per bench and corner, CPU-minutes: convert and power from that rate; peak, trim and
-staircase from the wall time of each process, seen in this stop's runs (peak: the run named under
-Results; trim: the trim phase of the staircase runs, nominal devices, as the trim bench itself has
-not run at its row's condition); wall times in brackets, with up to twelve runs sharing eight
-cores:
+staircase from the wall time of each process in the first cut's runs (commit 128dfc5 and
+before); wall times in brackets, with up to twelve runs sharing eight cores:
 
 | bench | conversions + flushes | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | convert | 18 + 4 | ~31 (38 wall) | ~31 (38 wall) | ~31 (38 wall) |
-| peak (two parts side by side) | 16 + 1 and 21 + 2 | ~49 (28 wall) | ~47 (27 wall) | ~48 (27 wall) |
-| power | 10 + 1 | ~15 (18 wall) | - | - |
-| trim (records/long.toml) | 46 + 3, three processes | ~70 (24 wall) | ~65 a sample (3 samples) | - |
-| staircase (records/long.toml) | 46 + 32 and 3 + 4, three then four processes | ~120 (35 wall) | ~105 (32 wall) | ~105 (32 wall) |
+| peak (three parts side by side) | 16 + 1, 17 + 2 and 4 + 1 | 44 (26 wall) | 42 (25 wall) | 43 (25 wall) |
+| power | 10 + 1 | 11.4 (16 wall) | - | - |
+| trim (records/long.toml) | 46 + 3 a sample, three processes | - | 170 for three samples, one at a time (85 wall) | - |
+| staircase (records/long.toml) | 46 + 32 and 3 + 4, three then four processes | 125 (53 wall) | 117 (51 wall) | - (killed for memory; first cut ~105) |
 | ctrl_flow | - | 4 (2.5 wall on 8 cores) | - | - |
 | ctrl_reset | - | < 0.1 | - | - |
 

@@ -15,7 +15,7 @@ results table names the runs and commits.
 | VDDD | supply | controller and interface buffers, same range as VDDA |
 | VSS | supply | ground |
 | CLK | in | 32 MHz, 32 cycles a conversion (1 MS/s) |
-| RST_N | in | active low; released synchronously; the first frame after release is a flush |
+| RST_N | in | active low; released synchronously; the first frame after release is a flush. In reset every CDAC's top plates and the comparator inputs are held at VCM |
 | RPS_EN | in | 1: Range Pre-selection Sampling; 0: conventional sampling on the CDAC that SEL chooses |
 | SEL1, SEL2 | in | conventional mode: {SEL2, SEL1} = 01 CDAC1, 00 or 11 CDAC2, 10 CDAC3 |
 | TRIM1[4:0], TRIM3[4:0] | in | gain trim of CDAC1 and CDAC3, 0.5 LSB at full scale a step, 16 nominal (CDAC2 fixed at 16) |
@@ -25,7 +25,9 @@ results table names the runs and commits.
 
 Timing, cycle by cycle: "Gelrange: block interfaces and controller timing", section "A conversion
 frame". Any change of RPS_EN, SEL1 or SEL2 costs one frame (a flush, READY low) in which all three
-CDACs are preset again; the trim words take effect without a flush.
+CDACs are preset again. The trim words start no flush: change them in conventional mode or across
+a reset, never in RPS mode, where an idle CDAC would keep a preset up to ~17 mV off until its next
+preset (interface document, "trim").
 
 ## Characteristics (schematic; tt / ss_cold / ff_hot)
 
@@ -34,14 +36,18 @@ CDACs are preset again; the trim words take effect without a flush.
 | largest code error from the endpoint line, DC levels in both modes | 0.71 / 0.50 / 1.78 LSB | convert |
 | code margin at Vd = +/-VREF (codes left before 0 or 1023) | 17 / 18 / 15 | convert |
 | code gain (sampled over switched capacitance) at trim 16 | about 0.96 | cdac |
-| peak input current, conventional and RPS, and their ratio | 500 / 456 / 493 uA and 761 / 765 / 759 uA: ratio 0.66 / 0.60 / 0.65, below the specification's 2.0 (open); the RPS figure holds a current of the bench's own (README, results) | peak |
-| analog power (VDDA + VREF), RPS, near-Nyquist sine, tt | 14.9 uW | power |
-| controller power from the flow (default activity) | 522 uW | ctrl_flow |
+| peak input current from the 1 kohm driver, conventional and RPS, full-scale sine at 15/32 fs, and their ratio | 389 / 379 / 379 uA and 136 / 128 / 143 uA: ratio 2.86 / 2.97 / 2.65 (specification >= 2.0, stretch 2.4) | peak, commit 11c5f49 |
+| analog power (VDDA + VREF), RPS, near-Nyquist sine, tt | 15.2 uW | power, commit 11c5f49 |
+| controller power from the flow (default activity, the larger of slow and fast) | 531 uW | ctrl_flow, commit 11c5f49 |
 | gain trim step | -0.54 / -0.53 / -0.54 LSB at full scale | cdac |
 | sampling switch on-resistance, worst over 0..1.2 V | 339 / 425 / 349 ohm | bootstrap |
 | comparator input noise, estimate from .noise | 0.35 / 0.25 / 0.50 mV rms | sarcmp_noise |
 | comparator offset sigma, 10 mismatch samples at tt | 1.0 mV | sarcmp |
 | range threshold error, nominal | 1.0 / 0.3 / 1.4 mV | rngcmp |
 
-Not characterised yet: linearity after trim (staircase), DNL and SNDR (the model), mismatch at
-the slow corner, the crossing corners, layout. signoff/pending lists each.
+Linearity and trim, outside CI (records/long.toml, commit 11c5f49): 32 DC levels after trim stay
+within 0.71 / 0.87 LSB of the endpoint line at tt / ss_cold with nominal devices (staircase); the
+gain mismatch after trim at ss_cold with mismatch is 0.049 and 0.041 LSB in two of the three
+fixed-seed samples (trim; the third run was killed for memory). Not characterised yet: the
+staircase at ff_hot since the reset change, DNL and SNDR (the model), the crossing corners, the
+wake-up time, layout. signoff/pending lists each.

@@ -129,31 +129,70 @@ Not fixed: a stronger tail raises the kickback; larger drain nodes raise the ene
   brace expression after a minus sign (`time-{tc10+18u}`) read as `time-tc10+18u`; every brace in
   the B source now stands in parentheses.
 
-## peak bench: RPS peak above the conventional one (open)
+## peak bench: RPS peak above the conventional one
 - Seen: RPS peak 761 / 765 / 759 uA against the conventional 500 / 456 / 493 uA at tt / ss_cold /
   ff_hot, ratio 0.60 to 0.66 against the specification's 2.0 (`signoff sim signoff/gelrange.toml
   peak --corner tt,ss_cold,ff_hot`, commit 128dfc5; the same in CI's `signoff run`);
   preset_err_mv 167 to 170 mV.
-- Cause, from the RPS deck rerun by hand at each corner with its currents and top plates written
-  out (diagnostic copies, not committed):
-  (1) the bench itself. The 761 uA is drawn at cycle 10.00 of frame 18, the instant at which the
-  deck steps the sine's phase for the boundary frames: at tt VINP's source jumps from 0.88 to
-  0.12 V in 2 ns and the pin's own capacitance charges through 1 kohm. No CDAC samples then.
-  Without the 50 ns after each of the four steps the RPS peak is 230 / 168 / 221 uA (frame 6) at
-  tt / ss_cold / ff_hot, ratios 2.17 / 2.72 / 2.23.
-  (2) the presets. Just before frame 3 (the first RPS choice after the flush of the mode change)
-  all six top plates lie 169 mV (163 to 170 mV over the corners) below their targets, both sides
-  alike: VCM, from which every preset is taken, has sagged at the flush (the ladder's slow
-  recovery, pending key vcm_flush_recovery). At tt the error falls as each CDAC is preset again
-  (-95 to -37 mV by frame 6, -17 mV at the refresh of frame 11, -9 mV at frame 19); the 230 uA of
-  frame 6 is drawn by CDAC2, still 167 mV low.
-- Fix: not made yet. The bench must leave its own phase steps out of the peak windows (or make
-  them where they cost no current); VCM must hold the preset common mode through a flush (a
-  stiffer VCM source or more decoupling). The row stays pending until both are made and the peak
-  bench has rerun at every corner.
+- Cause (1), the bench's own current: the 761 uA was drawn at cycle 10.00 of frame 18, where the
+  RPS deck stepped the sine's phase in 2 ns for the boundary frames (VINP's source from 0.88 to
+  0.12 V), charging the pin's own capacitance through 1 kohm while no CDAC sampled (design review
+  R13). The deck also changed the trim words at that frame (R15).
+- Cause (2), the references' start-up, not a sag at the flush as first written here: every
+  whole-converter bench started from a 50 ns supply ramp, and the ladder's taps (22 pF on
+  ~183 kohm, tau ~4 us) were still rising through the peak window (design review R12). The 169 mV
+  "after the flush" was VCM on its way up from 0.
+- Fix: the peak bench has three parts side by side (tester/peak.py): conventional (peak_cs.sp),
+  RPS with a continuous sine and trim words 31/0 held from the start (peak_rps.sp), and the four
+  boundary crossings with words 0/31 held from the start, the sine's phase moved between
+  conversions over 20 cycles while no CDAC tracks (peak_bnd.sp); the ratio takes the larger RPS
+  peak of the two. The benches of steady-state figures (peak, power, the tester's decks) start from
+  settled references (benches/fixture.sp, settled = 1): the supplies and VREF are at their levels in
+  the initial operating point, so the ladder's taps start at their DC values. Power-up stays in
+  convert.
+- Attempt 1 (bench fixed, references settled; plain `signoff sim ... peak` at each corner on the
+  working tree of this change): ratio 2.44 / 2.22 / 1.89 at tt / ss_cold / ff_hot (conventional
+  394 / 406 / 525 uA; RPS 162 / 183 / 277 uA, all in the boundary part's first frames).
+  preset_err 28 / 40 / 178 mV in the RPS part and 42 / 61 / 276 mV in the boundary part: the
+  next entry. ff_hot missed.
+- Attempt 2 (top plates held at VCM in reset, next entry): ratio 2.86 / 2.97 / 2.65 at tt /
+  ss_cold / ff_hot, conventional 389 / 379 / 379 uA, RPS 136 / 128 / 143 uA (the RPS part's frame
+  16 at tt and ss_cold, the boundary part's frame 4 at ff_hot), preset errors within 4.5 / 3.1 /
+  11.3 mV (`signoff sim signoff/gelrange.toml peak --corner C`, schematic). Met at every corner.
+
+## peak bench: first RPS frames after reset at ff_hot
+- Seen (attempt 1 above): at ff_hot the boundary part's first frame after reset peaked at 277 uA
+  and the conventional part at 525 uA; a copy of the boundary deck with the top plates and VCM
+  written out (plain ngspice, ff_hot, not committed) showed all six top plates at 0.11 V in the
+  initial operating point and VCM pulled from 0.58 to 0.33 V when the reset's flush shorted them to
+  VCM (R1 and R2 fell with it, 0.40 to 0.25 V); VCM then recovered with the ladder's tau of ~4 us.
+- Cause: in reset every top plate floated (prs = 0), so after a long reset it sat at its leakage
+  level, 0.11 V at 125 C; the flush then took ~35 pF of that charge into VCM's 22 pF.
+- Fix: the controller holds prs = 1 in reset and through the flush until its rise c29, so the top
+  plates sit on VCM in reset and the flush takes no net charge (rtl/gelrange_ctrl.sv; the
+  controller's testbench checks prs = 1 in reset and in frame 0). In the benches that start with
+  settled references, the initial operating point cannot see the controller's reset (its outputs
+  are not driven there), so benches/fixture.sp sets the top plates and comparator inputs to VREF/2
+  in it by `.ic`, the level the reset holds. The same copy of the boundary deck then kept VCM at
+  0.598 to 0.600 V and the presets within 2.6 mV, and its first frame peaked at 107 uA.
 
 ## make trim: refused by signoff
 - Seen: "SIGNOFF ERROR: --at takes NAME=VALUES, and --samples 0, or 2 or more" from the target's
   `signoff sim records/long.toml trim --corner tt --samples 1`.
 - Cause: signoff draws either no mismatch or at least two samples; the target asked for one.
 - Fix: the target runs the gain_mismatch row's own condition, `--corner ss_cold --samples 3`.
+
+## staircase at ff_hot: an ngspice process killed for memory
+- Seen: `signoff sim records/long.toml staircase --corner ff_hot` (commit 11c5f49) ended with
+  "ngspice ended before answering 'resume'" in the trim's CDAC3 process after 16 conversions; the
+  kernel's log shows it killed for memory with 2.4 GB resident, while 14 other ngspice runs
+  (the trim bench's three samples one at a time, the staircase at tt and ss_cold) shared the
+  machine's 23 GB.
+- Cause: a tester process (ngspice in pipe mode) keeps the whole transient in memory and grows
+  with each conversion (about 1.1 GB after loading, 2.4 GB after 16 conversions); fifteen at
+  once did not fit.
+  The same memory shortage killed the trim bench's sample 2 (`signoff sim records/long.toml trim
+  -j 1 --corner ss_cold --samples 3`, its CDAC1 process); the kernel's log holds three kills.
+- Fix: not a design fault. Run at most about eight tester processes at once on this machine
+  (`make trim` and `make staircase` run one configuration each); neither the ff_hot staircase nor
+  trim sample 2 was rerun in this change (README, results).
