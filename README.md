@@ -97,7 +97,7 @@ list.
 ## Simulation cost
 
 Measured on commit 11c5f49 with /usr/bin/time around `signoff sim` (user CPU of ngspice and its
-children, one thread a run), while 12 to 16 ngspice runs shared the eight cores: the power bench
+children, one thread a run), while 12 or 13 ngspice runs shared the eight cores: the power bench
 (11.4 us simulated, 10 conversions and a flush at tt) took 684 CPU-s, about 60 CPU-s a conversion;
 the peak bench 2,657 / 2,497 / 2,579 CPU-s at tt / ss_cold / ff_hot. Those two rows of the table
 below are from these runs; the others are the first cut's, described next.

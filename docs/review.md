@@ -33,6 +33,6 @@ has been done about each so far; those not yet worked on say so.
 | R14 | the trim assumes 0.5 LSB a unit, the array gives 0.54 | tester tests with a stand-in step unlike 0.5 | open: not worked on yet |
 | R15 | a trim change without a preset moved an idle CDAC's preset by up to ~17 mV | the interface states the words are static in RPS mode (changed in conventional mode or across a reset); the peak decks hold their words from the start; the production trim changes them in conventional mode only | closed for the benches by the interface rule ("Gelrange: block interfaces and controller timing", trim); no controller change |
 | R16 | the block benches are in no configuration | `signoff sim` of each block bench | open: not worked on yet |
-| R17 | ~65 CPU-s per simulated us, three quarters in the kit buffers | CPU per conversion in the README | open: not worked on yet; measured this change: the power bench's 11.4 us took 684 CPU-s at tt (60 CPU-s a us) with up to 16 other ngspice runs sharing the machine |
+| R17 | ~65 CPU-s per simulated us, three quarters in the kit buffers | CPU per conversion in the README | open: not worked on yet; measured this change: the power bench's 11.4 us took 684 CPU-s at tt (60 CPU-s a us) with 12 other ngspice runs sharing the machine |
 | R18 | the preset reference sags at flush and refresh and follows the input's common mode | peak frames after a refresh and a flush; common-mode cases | partly: with the top plates held at VCM in reset and the references settled, the first frame after the mode change's flush (frame 3) peaks at 57 / 51 / 61 uA and the frame after the first refresh (frame 11) at 45 / 38 / 50 uA at tt / ss_cold / ff_hot, against 136 / 128 / 140 uA, the largest of frames 3..18 (the peak bench's sine, so frames differ by the input's phase too; the review's own case, a DC input, was not run) (`signoff sim signoff/gelrange.toml peak --corner C`, schematic). The common-mode cases and a stiffer preset reference are not built (signoff/pending, key vcm_flush_recovery) |
 | R19 | the range threshold moves with the input's common mode | rngcmp threshold against common mode at every corner | open: not worked on yet |

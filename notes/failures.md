@@ -184,13 +184,13 @@ Not fixed: a stronger tail raises the kickback; larger drain nodes raise the ene
 
 ## staircase at ff_hot: an ngspice process killed for memory
 - Seen: `signoff sim records/long.toml staircase --corner ff_hot` (commit 11c5f49) ended with
-  "ngspice ended before answering 'resume'" in the trim's CDAC3 process after 16 conversions; the
+  "ngspice ended before answering 'resume'" in the trim's CDAC3 process during its 16th conversion; the
   kernel's log shows it killed for memory with 2.4 GB resident, while 14 other ngspice runs
   (the trim bench's three samples one at a time, the staircase at tt and ss_cold) shared the
   machine's 23 GB.
 - Cause: a tester process (ngspice in pipe mode) keeps the whole transient in memory and grows
-  with each conversion (about 1.1 GB after loading, 2.4 GB after 16 conversions); fifteen at
-  once did not fit.
+  with each conversion (1.1 GB seen in mid-run, 2.4 GB when killed in its 16th conversion;
+  /usr/bin/time gave 2.7 GB peak for the staircase runs that finished); fifteen at once did not fit.
   The same memory shortage killed the trim bench's sample 2 (`signoff sim records/long.toml trim
   -j 1 --corner ss_cold --samples 3`, its CDAC1 process); the kernel's log holds three kills.
 - Fix: not a design fault. Run at most about eight tester processes at once on this machine
