@@ -5,13 +5,16 @@
 #   make test     what CI runs: the tester's and the logic's tests, then `signoff run` whole on
 #                 each configuration in signoff/, then the list of what is still open
 #   make trim, make staircase   the benches too long for CI (records/long.toml): trim at the
-#                 row's condition (ss_cold, 3 mismatch samples), staircase at tt
+#                 row's condition (ss_cold, 3 mismatch samples), staircase at CORNER (default tt)
+#   make blocks CORNER=C   every leaf cell's own bench at one corner (default tt)
+#   make wakeup   the converter's wake-up time at every corner (no row; design review R12)
+#   make refresh  input current after a flush and a refresh at three common modes (R18), tt
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build rtl netlists sim test pytest signoff pending trim staircase clean
+.PHONY: all build rtl netlists sim test pytest signoff pending trim staircase blocks wakeup refresh clean layout
 all: build sim
 
 build: rtl
@@ -34,8 +37,9 @@ pytest:
 	$(PYTHON) -m pytest -q tester tests
 	$(MAKE) -C rtl test
 
-# each configuration whole; only a last line of SIGNOFF PASS is signed off
-signoff:
+# each configuration whole; only a last line of SIGNOFF PASS is signed off. The drawn array's
+# configuration reads build/layout, so the layout is drawn first
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
@@ -43,10 +47,25 @@ pending:
 	@cat signoff/pending
 
 trim: build
-	signoff sim records/long.toml trim -j 2 --corner ss_cold --samples 3
+	signoff sim records/long.toml trim -j 1 --corner ss_cold --samples 3
 
 staircase: build
-	signoff sim records/long.toml staircase --corner tt
+	signoff sim records/long.toml staircase --corner $(CORNER)
+
+CORNER ?= tt
+BLOCKS := bootstrap cdac cdac_sample sarcmp sarcmp_noise rngcmp topsw ladder vcmbuf
+blocks:
+	signoff sim signoff/gelrange.toml $(BLOCKS) --corner $(CORNER)
+
+wakeup: build
+	signoff sim signoff/gelrange.toml wakeup --corner tt,ss_cold,ff_hot
+
+refresh: build
+	signoff sim signoff/gelrange.toml refresh_lo refresh_mid refresh_hi --corner tt
+
+# drawn blocks: the scripts write build/layout/CELL.gds (never committed)
+layout:
+	$(PYTHON) layout/cdac_array.py
 
 clean:
 	rm -rf build

@@ -1,14 +1,18 @@
-* cdac bench: top-plate node capacitance, bit weights, MSB bottom-plate settling, trim step
+* cdac bench: the array alone: top-plate node capacitance, bit weights, DNL from them, MSB
+* bottom-plate settling (benches/cdac_sample.sp has the array with its bootstrap and topsw: the
+* node with the switches, the sampled gain and the trim step)
 * VREF through 10 ohm, VCM through 100 ohm, supplies through 1 ohm; every control input from a
-* kit buf_2 on VDDD fed by a pulse or level with 1 ns edges.
+* kit buf_2 on VDDD fed by a pulse or level with 1 ns edges. No other cell of the project, so the
+* drawn array's sign-off (signoff/cdac_array.toml, row weight_dnl) runs it on its extracted layout.
 *   xc : conversion state (NS = 0, start pattern, TT = 0), TOP on an AC source: C_node
-*   vsw: one bootstrap (off) and one topsw (off) on an AC source: what they add to C_node
 *   xw : TOP floating (10 GOhm to VCM); R9..R1 rise one after the other (half B of each bit to
 *        VREF: the top-plate step of each bit), then L9 rises (half A of bit 9 to VSS):
-*        bottom-plate settling of the 256-Cu halves
+*        bottom-plate settling of the 256-Cu halves; then L8..L1 rise one after the other (half A
+*        of each bit to VSS: its step). dnl_lsb: the largest |DNL| over the 10-bit codes of a
+*        converter whose bit weights are this array's measured steps (the SAR's thresholds:
+*        a decision of 1 moves the threshold up by half A's step, a 0 down by half B's; end-point
+*        LSB). Equal binary steps give 0.
 * Start pattern: all L = R = 0 (half A on VREF, half B on VSS).
-*   xs0, xs1: sampled through a bootstrap from VIN (1 kOhm, 0.3 pF) at 0.3 V then 0.9 V,
-*        TT = 00000 and 00001: the gain change of one trim unit
 
 vdd vdd 0 {vdd}
 rdd vdd vdda 1
@@ -17,10 +21,6 @@ vref vref_s 0 {vref}
 rref vref_s vref 10
 vcm vcm_s 0 {vref/2}
 rcm vcm_s vcm 100
-* the sampling arrays (xs0, xs1) have a reference of their own, so that their NS edges do not
-* disturb the bit-weight steps of xw
-rref2 vref_s vref2 10
-rcm2 vcm_s vcm2 100
 
 .subckt tbuf in out vddd
 xb in 0 0 vddd vddd out sky130_fd_sc_hd__buf_2
@@ -36,16 +36,12 @@ xblo lon lo vddd tbuf
 vtopc topc 0 dc {vref/2} ac 1
 xc topc lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vref vcm vdda 0
 + cdac_array
-vsw topsw 0 dc {vref/2} ac 1
-vinb inb 0 {vref/2}
-xbsw inb topsw lo vdda 0 bootstrap
-vcmp cmpx 0 {vref/2}
-xtsw topsw cmpx cmpx cmpx lo lo vcm vdda 0 topsw
 vcu cutop 0 dc {vref/2} ac 1
 xcu cutop 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1 mult=1
 
 * --- bit weights and settling, TOP floating ----------------------------------------------------
-* R9 rises at 20 ns, R8 at 50 ns ... R1 at 260 ns; L9 rises at 290 ns
+* R9 rises at 20 ns, R8 at 50 ns ... R1 at 260 ns; L9 rises at 290 ns; L8 at 400 ns, L7 at 430 ns
+* ... L1 at 610 ns
 vr9 pr9 0 pwl(0 0 19.5n 0 20.5n {vdd})
 vr8 pr8 0 pwl(0 0 49.5n 0 50.5n {vdd})
 vr7 pr7 0 pwl(0 0 79.5n 0 80.5n {vdd})
@@ -56,6 +52,14 @@ vr3 pr3 0 pwl(0 0 199.5n 0 200.5n {vdd})
 vr2 pr2 0 pwl(0 0 229.5n 0 230.5n {vdd})
 vr1 pr1 0 pwl(0 0 259.5n 0 260.5n {vdd})
 vl9 pl9 0 pwl(0 0 289.5n 0 290.5n {vdd})
+vl8 pl8 0 pwl(0 0 399.5n 0 400.5n {vdd})
+vl7 pl7 0 pwl(0 0 429.5n 0 430.5n {vdd})
+vl6 pl6 0 pwl(0 0 459.5n 0 460.5n {vdd})
+vl5 pl5 0 pwl(0 0 489.5n 0 490.5n {vdd})
+vl4 pl4 0 pwl(0 0 519.5n 0 520.5n {vdd})
+vl3 pl3 0 pwl(0 0 549.5n 0 550.5n {vdd})
+vl2 pl2 0 pwl(0 0 579.5n 0 580.5n {vdd})
+vl1 pl1 0 pwl(0 0 609.5n 0 610.5n {vdd})
 xbr9 pr9 wr9 vddd tbuf
 xbr8 pr8 wr8 vddd tbuf
 xbr7 pr7 wr7 vddd tbuf
@@ -66,31 +70,17 @@ xbr3 pr3 wr3 vddd tbuf
 xbr2 pr2 wr2 vddd tbuf
 xbr1 pr1 wr1 vddd tbuf
 xbl9 pl9 wl9 vddd tbuf
-xw topw wl9 lo lo lo lo lo lo lo lo wr9 wr8 wr7 wr6 wr5 wr4 wr3 wr2 wr1 lo lo lo lo lo lo
+xbl8 pl8 wl8 vddd tbuf
+xbl7 pl7 wl7 vddd tbuf
+xbl6 pl6 wl6 vddd tbuf
+xbl5 pl5 wl5 vddd tbuf
+xbl4 pl4 wl4 vddd tbuf
+xbl3 pl3 wl3 vddd tbuf
+xbl2 pl2 wl2 vddd tbuf
+xbl1 pl1 wl1 vddd tbuf
+xw topw wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wr9 wr8 wr7 wr6 wr5 wr4 wr3 wr2 wr1 lo lo lo lo lo lo
 + vref vcm vdda 0 cdac_array
 rtopw topw vcm 10G
-
-* --- trim step: two tracks (VIN 0.3 V, then 0.9 V), TT0 = 0 on xs0 and 1 on xs1 --------------
-* per frame of 200 ns: NS and TRK rise at 10 ns, TRK falls at 104 ns (94 ns of tracking),
-* NS falls at 120 ns, the held top plate is read at 190 ns
-vns pns 0 pulse(0 {vdd} 9.5n 1n 1n 109n 200n)
-vtr ptr 0 pulse(0 {vdd} 9.5n 1n 1n 93n 200n)
-xbns0 pns ns0 vddd tbuf
-xbns1 pns ns1 vddd tbuf
-xbtr0 ptr trk0 vddd tbuf
-xbtr1 ptr trk1 vddd tbuf
-vin0 sin0 0 pwl(0 0.3 150n 0.3 151n 0.9)
-rin0 sin0 in0 1k
-cin0 in0 0 0.3p
-vin1 sin1 0 pwl(0 0.3 150n 0.3 151n 0.9)
-rin1 sin1 in1 1k
-cin1 in1 0 0.3p
-xsw0 in0 tops0 trk0 vdda 0 bootstrap
-xsw1 in1 tops1 trk1 vdda 0 bootstrap
-xs0 tops0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo ns0 lo lo lo lo lo
-+ vref2 vcm2 vdda 0 cdac_array
-xs1 tops1 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo ns1 lo lo lo lo hi
-+ vref2 vcm2 vdda 0 cdac_array
 
 .control
 set num_threads=1
@@ -99,23 +89,16 @@ op
 ac lin 1 1meg 1meg
 let w = 2*pi*1e6
 let cn = abs(imag(i(vtopc)))/w
-let csw = abs(imag(i(vsw)))/w
 let cu = abs(imag(i(vcu)))/w
 let cnode_ff = 1e15*cn
-let cnode_sw_ff = 1e15*(cn+csw)
 let cu_ff = 1e15*cu
 let cnode_units = cn/cu
-let cnode_sw_units = (cn+csw)/cu
-let preset_mask = cnode_sw_units/3
 set cn_s = $&cn
 set cu_s = $&cu
 echo "cu_ff = $&cu_ff"
 echo "cnode_ff = $&cnode_ff"
 echo "cnode_units = $&cnode_units"
-echo "cnode_with_switches_ff = $&cnode_sw_ff"
-echo "cnode_with_switches_units = $&cnode_sw_units"
-echo "preset_mask_units = $&preset_mask"
-tran 0.05n 400n
+tran 0.05n 640n
 * --- top-plate step of each bit (mV), and in units of Cu (step / one-unit step) ---------------
 let lsbu = 1.2*$cu_s/$cn_s
 foreach k 9 8 7 6 5 4 3 2 1
@@ -128,6 +111,55 @@ foreach k 9 8 7 6 5 4 3 2 1
   echo "step_b{$k}_mv = $&dv"
   echo "weight_b{$k}_units = $&wu"
 end
+* --- top-plate step of each bit's half A (mV, negative): L9 at 290 ns, L8..L1 from 400 ns -----
+foreach k 8 7 6 5 4 3 2 1
+  let ta = (400 + 30*(8-$k))*1e-9 - 0.5e-9
+  let tb = ta + 28.5e-9
+  meas tran va find v(topw) at=$&ta
+  meas tran vb find v(topw) at=$&tb
+  let dv = 1000*(vb-va)
+  echo "step_a{$k}_mv = $&dv"
+end
+meas tran va find v(topw) at=289.5n
+meas tran vb find v(topw) at=318n
+let dv = 1000*(vb-va)
+echo "step_a9_mv = $&dv"
+* --- DNL of the 10-bit codes from the measured steps ------------------------------------------
+* sa[k], sb[k]: the top-plate steps of bit k's halves A and B (V, both positive)
+let sa = vector(10)*0
+let sb = vector(10)*0
+foreach k 9 8 7 6 5 4 3 2 1
+  let ta = (20 + 30*(9-$k))*1e-9 - 0.5e-9
+  let tb = ta + 28.5e-9
+  meas tran va find v(topw) at=$&ta
+  meas tran vb find v(topw) at=$&tb
+  let sb[$k] = vb-va
+end
+foreach k 8 7 6 5 4 3 2 1
+  let ta = (400 + 30*(8-$k))*1e-9 - 0.5e-9
+  let tb = ta + 28.5e-9
+  meas tran va find v(topw) at=$&ta
+  meas tran vb find v(topw) at=$&tb
+  let sa[$k] = va-vb
+end
+meas tran va find v(topw) at=289.5n
+meas tran vb find v(topw) at=318n
+let sa[9] = va-vb
+* code c = 0..1023 (decisions MSB first): the transition from c-1 to c lies at the threshold of the
+* decision of c's lowest 1, the sum over the decisions above it of +sa (a 1: bit k = m-1 switched
+* half A down) or -sb (a 0: half B up); code bit m switches bit m-1
+let code = vector(1024)
+let thr = code*0
+foreach k 1 2 3 4 5 6 7 8 9
+  let pw = 2^$k
+  let dbit = floor(code/pw) % 2
+  let below = (code % pw) gt 0
+  let thr = thr + below*(dbit*sa[$k] - (1-dbit)*sb[$k])
+end
+let lsbv = (thr[1023]-thr[1])/1022
+let dnl = (thr[2,1023]-thr[1,1022])/lsbv - 1
+let dnl_lsb = vecmax(abs(dnl))
+echo "dnl_lsb = $&dnl_lsb"
 * --- settling of a 256-Cu half's bottom plate to 0.1 % of VREF after its input moves ----------
 meas tran t9r when v(wr9)=0.5*vdd rise=1
 meas tran f9r find v(xw.b9b) at=48n
@@ -139,19 +171,5 @@ let settle_rise_ns = 1e9*(s9r-t9r)
 let settle_fall_ns = 1e9*(s9f-t9f)
 echo "msb_settle_rise_ns = $&settle_rise_ns"
 echo "msb_settle_fall_ns = $&settle_fall_ns"
-* --- sampled gain and the step of one trim unit ----------------------------------------------
-meas tran a0 find v(tops0) at=190n
-meas tran b0 find v(tops0) at=390n
-meas tran a1 find v(tops1) at=190n
-meas tran b1 find v(tops1) at=390n
-let g0 = (b0-a0)/0.6
-let g1 = (b1-a1)/0.6
-let trim_pct = 100*(g1-g0)/g0
-let trim_lsb = trim_pct/100*512
-let code_gain = g0*$cn_s/(1022*$cu_s)
-echo "sample_gain_tt0 = $&g0"
-echo "code_gain_tt0 = $&code_gain"
-echo "trim_step_pct = $&trim_pct"
-echo "trim_step_lsb_fs = $&trim_lsb"
 .endc
 .end

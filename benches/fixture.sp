@@ -4,8 +4,8 @@
 * and defines the d_cosim model gelrange_ctrl_cosim (its path needs the project root).
 *
 * Architecture plan, "Blocks and ports", bench: VREF 1.2 V through 10 ohm; supplies through 1 ohm;
-* CLK with 1 ns edges through 50 ohm; inputs through the specified 1 kohm; outputs loaded by kit
-* buffers. RST_N is released half-way between clock edges at 8.5 cycles, so frame 0 (the flush)
+* CLK with 1 ns edges through 50 ohm; inputs through the specified 1 kohm; outputs loaded by 5 fF.
+* RST_N is released half-way between clock edges at 8.5 cycles, so frame 0 (the flush)
 * starts at the 4th rising edge after it (12 cycles) and conversion n at tf0 + n us.
 *
 * The deck sets the parameter settled before it includes this file (a deck without it fails):
@@ -51,17 +51,19 @@ xadc VINP VINN VREF VDDA VDDD 0 CLK RST_N RPS_EN SEL1 SEL2
 + TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 READY SL1 SL2 gelrange
 
-* output loads: one kit buffer input on each output pin
-xld0 CODE0 0 0 VDDD VDDD nc0 sky130_fd_sc_hd__buf_1
-xld1 CODE1 0 0 VDDD VDDD nc1 sky130_fd_sc_hd__buf_1
-xld2 CODE2 0 0 VDDD VDDD nc2 sky130_fd_sc_hd__buf_1
-xld3 CODE3 0 0 VDDD VDDD nc3 sky130_fd_sc_hd__buf_1
-xld4 CODE4 0 0 VDDD VDDD nc4 sky130_fd_sc_hd__buf_1
-xld5 CODE5 0 0 VDDD VDDD nc5 sky130_fd_sc_hd__buf_1
-xld6 CODE6 0 0 VDDD VDDD nc6 sky130_fd_sc_hd__buf_1
-xld7 CODE7 0 0 VDDD VDDD nc7 sky130_fd_sc_hd__buf_1
-xld8 CODE8 0 0 VDDD VDDD nc8 sky130_fd_sc_hd__buf_1
-xld9 CODE9 0 0 VDDD VDDD nc9 sky130_fd_sc_hd__buf_1
-xldr READY 0 0 VDDD VDDD ncr sky130_fd_sc_hd__buf_1
-xlds1 SL1 0 0 VDDD VDDD ncs1 sky130_fd_sc_hd__buf_1
-xlds2 SL2 0 0 VDDD VDDD ncs2 sky130_fd_sc_hd__buf_1
+* output loads: on each output pin a digital input's 2.1 fF (sky130_fd_sc_hd__buf_1's A in the kit's
+* typical Liberty) and ~3 fF of wire. The controller drives the pins from its bridge (pins need no
+* switching stage of their own: design review R17).
+cld0 CODE0 0 5f
+cld1 CODE1 0 5f
+cld2 CODE2 0 5f
+cld3 CODE3 0 5f
+cld4 CODE4 0 5f
+cld5 CODE5 0 5f
+cld6 CODE6 0 5f
+cld7 CODE7 0 5f
+cld8 CODE8 0 5f
+cld9 CODE9 0 5f
+cldr READY 0 5f
+clds1 SL1 0 5f
+clds2 SL2 0 5f

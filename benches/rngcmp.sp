@@ -6,9 +6,12 @@ rngcmp bench: sign over the input range, decision time, threshold, kickback curr
 * Cases (INP, INN): +/-20 mV about the threshold at 0.6 V common mode, both extremes of the
 * differential, Vd = 0, the corners (1.2, 1.2) and (0, 0), and exactly (R2, R1) values 0.8/0.4.
 * ipk_ua: largest current in either 1 kohm over firing and reset. thr_err_mv: threshold in
-* INP - INN (bisection, 10 runs of +/-30 mV) less VREF/3, ladder included.
+* INP - INN (bisection, 10 runs of +/-30 mV) less VREF/3, ladder included. thr_cm_lo_mv,
+* thr_cm_mid_mv, thr_cm_hi_mv: the same at input common modes VREF/2 - 50 mV, VREF/2 and
+* VREF/2 + 50 mV; thr_cm_shift_mv: the larger move of the outer two from the middle one.
 .param vp=0.81 vn=0.39
 .csparam vddc={vdd}
+.csparam vrefc={vref}
 VDD vdd0 0 {vdd}
 RDD vdd0 VDDA 1
 VMC VDDA VDDC 0
@@ -36,6 +39,7 @@ save v(INP) v(INN) v(CLK) v(OUTP) v(OUTN) i(VMC) i(VIP) i(VIN) v(R1) v(R2)
 let vh = vddc/2
 set vdds = "$&vddc"
 set vhs = "$&vh"
+set vrefs = "$&vrefc"
 set names = ( p20 n20 p1200 n1200 zero hihi lolo exact )
 set vps = ( 0.81 0.79 1.2 0 0.6 1.2 0 0.8 )
 set vns = ( 0.39 0.41 0 1.2 0.6 1.2 0 0.4 )
@@ -102,5 +106,48 @@ foreach it 1 2 3 4 5 6 7 8 9 10
 end
 let thr_err_mv = (($lo + $hi)/2 - 0.4)*1e3
 echo "thr_err_mv = $&thr_err_mv"
+* threshold against the input's common mode: VREF/2 - 50 mV, VREF/2, VREF/2 + 50 mV (the
+* datasheet's range). Bisection in INP - INN over 0.25..0.55 V (where a threshold set by the
+* higher-gated devices alone would move by twice the common mode), 12 runs (0.07 mV).
+* (every value kept across runs is a variable: vectors go with the plot of their run)
+set k = 1
+foreach cmn lo mid hi
+  let cmv = $vrefs/2 + ($k - 2)*0.05
+  set cms = "$&cmv"
+  set lo = 0.25
+  set hi = 0.55
+  foreach it 1 2 3 4 5 6 7 8 9 10 11 12
+    let mid = ($lo + $hi)/2
+    set mids = "$&mid"
+    let vpm = $cms + mid/2
+    let vnm = $cms - mid/2
+    alterparam vp = $&vpm
+    alterparam vn = $&vnm
+    reset
+    tran 20p 40n
+    meas tran tclk when v(clk)=$vhs rise=1
+    let tdl = tclk + 15.6n
+    meas tran opdl find v(outp) at=$&tdl
+    if opdl > $vhs
+      set hi = $mids
+    else
+      set lo = $mids
+    end
+  end
+  let thr = ($lo + $hi)/2
+  set thr_$cmn = "$&thr"
+  let knx = $k + 1
+  set k = "$&knx"
+end
+let thr_cm_lo_mv = ($thr_lo - $vrefs/3)*1e3
+let thr_cm_mid_mv = ($thr_mid - $vrefs/3)*1e3
+let thr_cm_hi_mv = ($thr_hi - $vrefs/3)*1e3
+let shlo = abs($thr_lo - $thr_mid)*1e3
+let shhi = abs($thr_hi - $thr_mid)*1e3
+let thr_cm_shift_mv = (shlo + shhi + abs(shlo - shhi))/2
+echo "thr_cm_lo_mv = $&thr_cm_lo_mv"
+echo "thr_cm_mid_mv = $&thr_cm_mid_mv"
+echo "thr_cm_hi_mv = $&thr_cm_hi_mv"
+echo "thr_cm_shift_mv = $&thr_cm_shift_mv"
 .endc
 .end

@@ -71,16 +71,19 @@ hdr = """* cdac_array: one side of one split-capacitor CDAC (1024 + 31 trim unit
 * shared node that is TOP while NS = 1 and VCM while NS = 0 (R4); TTi = 0 holds it on VSS.
 * 2 dummy Cu on VSS. Break-before-make: tgen = NS & nsd, drven = !NS & !nsd, nsd = NS ~1 ns
 * late, so no bottom is ever on TOP and on a driver at once.
-* Figures (schematic, bench cdac, L/R ports, start pattern all 0; tt / ss_cold / ff_hot):
+* Figures (schematic; benches cdac, the array alone, and cdac_sample, with its bootstrap and topsw;
+* L/R ports, start pattern all 0; tt / ss_cold / ff_hot):
 *   Cu (1.5 x 1.5 um)                   5.445 / 6.790 / 4.304 fF
 *   top-plate node, conversion state    5753 / 7173 / 4549 fF = 1056.6 / 1056.3 / 1056.9 Cu
-*   with one bootstrap and one topsw    1062.9 / 1061.7 / 1064.3 Cu: PRESET_MASK ~354
+*   with one bootstrap and one topsw    1062.9 / 1061.7 / 1064.3 Cu: PRESET_MASK ~354 (cdac_sample)
 *   bit weights (floating top, step / one-unit step): 256.0, 128.0, 64.0, 32.0, 16.0, 8.0, 4.0,
 *   2.0, 1.0 Cu within 0.02 Cu at every corner
 *   a 256-Cu half's bottom plate within 0.1 % of VREF: rise (R9) 6.7 / 15.1 / 3.8 ns, fall (L9)
 *   3.5 / 6.1 / 2.6 ns (<= 20 at ss_cold)
 *   sampled gain C_s/C_node at TT = 0: 0.942 / 0.940 / 0.945 (code gain 0.974 / 0.972 / 0.977);
 *   one trim unit: -0.106 / -0.103 / -0.106 % (-0.54 / -0.53 / -0.54 LSB at full scale)
+*   (cdac_sample); DNL from the bit weights, no mismatch: 0.008 LSB at tt (cdac)
+*   The drawn array (layout/cdac_array.py) and its extracted figures: signoff/cdac_array.toml
 *   108 MOSFETs, 24 MIM instances
 """
 lines.append(hdr.rstrip())

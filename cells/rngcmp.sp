@@ -9,7 +9,7 @@
 * rises and the gates' charge leaves through 1 kohm as a small current.
 * Figures (schematic, benches/rngcmp.sp; sources 1 kohm + 0.3 pF, REFP/REFN from the ladder cell):
 *   decision at +/-20 mV beyond the threshold: ss_cold 7.2/7.8 ns, tt 5.2/5.5 ns, ff_hot 4.7/4.9 ns
-*   peak current in a 1 kohm source (firing and reset): <= 10 uA near the threshold, <= 24 uA at
+*   peak current in a 1 kohm source (firing and reset): ~10 uA near the threshold (below), <= 24 uA at
 *   Vd = +/-1.2 V (tt 22.8, ss_cold 20.6, ff_hot 23.8 uA)
 *   threshold error, 10 mismatch samples at tt (ladder included): mean +4.9 mV, sigma 4.0 mV,
 *   -3.1 to +9.8 mV; nominal 1.0 (tt), 0.3 (ss_cold), 1.4 (ff_hot) mV
@@ -17,6 +17,12 @@
 *   sign correct for Vd from -1.2 to +1.2 V at 0.6 V common mode and at (0, 0); WRONG at
 *   (1.2, 1.2): with both INP and INN at 1.2 V the reference pair carries almost no current and the
 *   input devices' channel charge, partly drawn from DP/DN, decides (see notes).
+*   threshold against the input's common mode (design review R19): at VREF/2 - 50 / + 50 mV it errs
+*   by +102.8 / -100.7 (tt), +101.3 / -101.5 (ss_cold), +104.0 / -97.3 mV (ff_hot): the symmetry
+*   above holds only at INP + INN = REFP + REFN; off it, the INN- and REFN-gated devices (0.35..0.45 V,
+*   below the nfet's threshold voltage) carry nothing and the decision is INP against REFP alone
+*   (thr_cm_*; signoff sim signoff/gelrange.toml rngcmp --corner C). Not mended yet (notes)
+*   peak current near the threshold: 10.2 / 8.4 / 11.6 uA at tt / ss_cold / ff_hot
 .subckt rngcmp INP INN REFP REFN CLK OUTP OUTN VDDA VSS
 * tail: weak (0.42/0.5), a few tens of uA at most; limits the gate current at firing
 XMT S CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -7,12 +7,22 @@ and TRIM3 are chosen together to minimise the largest pairwise difference of the
 (architecture plan, "Budgets", gain mismatch; design review R10). The words are written and CDAC1
 and CDAC3 are measured again (verification). Each gain error is reported before and after.
 
-Trim model: a selected trim unit leaves the sampled capacitance, so the code gain g = C_s / 1024 Cu
-falls by 1/1024 per unit: 0.5 LSB at full scale per step, the specification's trim step.
+Trim model: a selected trim unit leaves the sampled capacitance, so the code gain falls by about
+one unit's share per word: nominally 0.5 LSB at full scale a step (the architecture plan's
+figure), but the drawn array gives its own (0.54 LSB in the cdac_array bench; design review R14).
+So the procedure measures the step: the verification reads each trimmed CDAC's gain at its new
+word, the step is the gain change over the word change, and the words are solved again with the
+measured steps; if they change, they are written and verified once more. A CDAC whose word moved
+by fewer than STEP_MIN_UNITS keeps the nominal step: the gain's reading error (~0.1 LSB) would
+swamp a step read over one or two units, and a step off by 10 % costs such a word under 0.1 LSB.
+A measured step outside STEP_RANGE means a trim that does not work as built, and fails.
 
 Conversion count (architecture plan, "Budgets", simulation): a transition costs one conversion to
 read the code at the start level and `bisections` more; with two transitions a CDAC, three CDACs
-and a verification of two, the default costs 3 x 2 x 5 + 2 x 2 x 4 = 46 conversions. A tester
+and a verification of two, the default costs 3 x 2 x 5 + 2 x 2 x 4 = 46 conversions; 1 more for a
+verification whose transition falls in its bracket's edge cell, 5 for each bracket that has to
+move, and 8 or more when the measured step changes a word.
+A tester
 whose comparator makes noise sets `repeats` (second review of the plan, case 3): each decision of
 the bisection is then the majority of that many conversions.
 """
@@ -23,7 +33,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from typing import Protocol
 
-STEP_LSB = 0.5          # gain change at full scale of one trim unit, LSB
+STEP_LSB = 0.5          # nominal gain change at full scale of one trim unit, LSB
+STEP_RANGE = (0.3, 0.8) # a measured step outside this is a trim that does not work as built
+STEP_MIN_UNITS = 3      # the step is measured only over a word change of at least this
 WORD_MID = 16           # CDAC2's fixed word, and the words that the procedure starts from
 WORD_MAX = 31
 
@@ -85,16 +97,33 @@ def find_transition(conv: Converter, cdac: int, v_start: float, bisections: int 
 
 
 def refine_transition(conv: Converter, cdac: int, code: int, v_guess: float, bisections: int = 4,
-                      repeats: int = 1, width_lsb: float = 1.0) -> Transition:
-    """The transition code -> code + 1 again, bisecting a bracket centred on a prediction."""
+                      repeats: int = 1, width_lsb: float = 1.0, moves: int = 2) -> Transition:
+    """The transition code -> code + 1 again, bisecting a bracket centred on a prediction.
+
+    When every decision goes the same way the transition lies outside the bracket (the prediction
+    used a step unlike the array's): the bracket moves one width that way, at most `moves` times."""
     lsb = 2.0 * conv.vref / 1024.0
     bottom, top = v_guess - 0.5 * width_lsb * lsb, v_guess + 0.5 * width_lsb * lsb
-    lo, hi = _bisect(conv, cdac, code, bottom, top, bisections, repeats)
-    if hi == top or lo == bottom:
-        # every decision went the same way: the transition may lie outside the bracket
-        raise TrimError(f"CDAC{cdac}: transition above code {code} not within {width_lsb} LSB "
-                        f"of the predicted {v_guess:+.5f} V")
-    return Transition(code, 0.5 * (lo + hi), repeats * bisections)
+    count = 0
+    for _ in range(moves + 1):
+        lo, hi = _bisect(conv, cdac, code, bottom, top, bisections, repeats)
+        count += repeats * bisections
+        # a transition in the bracket's last cell also leaves lo or hi on the edge: one decision
+        # at the edge itself tells the two apart
+        if hi == top:
+            count += repeats
+            if _above(conv, cdac, top, code, repeats):
+                return Transition(code, 0.5 * (lo + hi), count)
+            bottom, top = top, top + width_lsb * lsb
+        elif lo == bottom:
+            count += repeats
+            if not _above(conv, cdac, bottom, code, repeats):
+                return Transition(code, 0.5 * (lo + hi), count)
+            bottom, top = bottom - width_lsb * lsb, bottom
+        else:
+            return Transition(code, 0.5 * (lo + hi), count)
+    raise TrimError(f"CDAC{cdac}: transition above code {code} not within {(moves + 0.5) * width_lsb} "
+                    f"LSB of the predicted {v_guess:+.5f} V")
 
 
 @dataclass
@@ -113,16 +142,18 @@ def error_lsb(g: float, g_ref: float, vref: float) -> float:
     return (g - g_ref) * vref
 
 
-def choose_words(e1: float, e3: float) -> tuple[int, int, float]:
+def choose_words(e1: float, e3: float, s1: float = STEP_LSB,
+                 s3: float = STEP_LSB) -> tuple[int, int, float]:
     """TRIM1 and TRIM3 that minimise the largest pairwise gain difference.
 
-    e1, e3: gain errors of CDAC1 and CDAC3 against CDAC2 at WORD_MID, LSB at full scale; a word
-    w gives e - STEP_LSB (w - WORD_MID). Ties go to the words nearer the middle. A best choice at
-    0 or 31 is a failure (the error is beyond the trim range)."""
+    e1, e3: gain errors of CDAC1 and CDAC3 against CDAC2 at WORD_MID, LSB at full scale; s1, s3:
+    their trim steps, LSB at full scale a unit; a word w gives e - s (w - WORD_MID). Ties go to
+    the words nearer the middle. A best choice at 0 or 31 is a failure (the error is beyond the
+    trim range)."""
     best = None
     for w1, w3 in itertools.product(range(WORD_MAX + 1), repeat=2):
-        a = e1 - STEP_LSB * (w1 - WORD_MID)
-        b = e3 - STEP_LSB * (w3 - WORD_MID)
+        a = e1 - s1 * (w1 - WORD_MID)
+        b = e3 - s3 * (w3 - WORD_MID)
         worst = max(abs(a), abs(b), abs(a - b))
         key = (round(worst, 9), abs(w1 - WORD_MID) + abs(w3 - WORD_MID), w1, w3)
         if best is None or key < best[0]:
@@ -143,6 +174,8 @@ class TrimResult:
     predicted_lsb: float              # the largest pairwise difference the words should leave
     conversions: int
     gains: dict[int, Gain] = field(default_factory=dict)
+    steps: dict[int, float] = field(default_factory=dict)   # trim step used, LSB a unit
+    first_words: tuple[int, int] = (WORD_MID, WORD_MID)     # words chosen with the nominal step
 
     @property
     def mismatch_before_lsb(self) -> float:
@@ -158,7 +191,10 @@ class TrimResult:
             lines.append(f"gain_error_before_cdac{k}_lsb = {self.before[k]:.4f}")
         for k in (1, 2, 3):
             lines.append(f"gain_error_after_cdac{k}_lsb = {self.after[k]:.4f}")
-        lines += [f"trim1 = {self.trim1}", f"trim3 = {self.trim3}",
+        for k in (1, 3):
+            lines.append(f"step_cdac{k}_lsb = {self.steps.get(k, STEP_LSB):.4f}")
+        lines += [f"first_trim1 = {self.first_words[0]}", f"first_trim3 = {self.first_words[1]}",
+                  f"trim1 = {self.trim1}", f"trim3 = {self.trim3}",
                   f"mismatch_before_lsb = {self.mismatch_before_lsb:.4f}",
                   f"predicted_lsb = {self.predicted_lsb:.4f}",
                   f"mismatch_lsb = {self.mismatch_lsb:.4f}",
@@ -196,22 +232,40 @@ def trim(conv: Converter, v_end: float | None = None, bisections: int = 4,
     g2 = gains[2].codes_per_volt
     before = {k: error_lsb(gains[k].codes_per_volt, g2, vref) for k in (1, 2, 3)}
     w1, w3, predicted = choose_words(before[1], before[3])
-    conv.set_trim(w1, w3)
-    after = {2: 0.0}
+    first = (w1, w3)
     count = sum(g.low.conversions + g.high.conversions for g in gains.values())
+    steps = {1: STEP_LSB, 3: STEP_LSB}
 
     def verify(kw):
         k, w = kw
         old = gains[k]
-        g_new = old.codes_per_volt - STEP_LSB * (w - WORD_MID) / vref
+        g_new = g2 + (before[k] - steps[k] * (w - WORD_MID)) / vref
         # the same transitions again, predicted about the point where the code is mid-way
         mid_v = old.low.vd - (old.low.code - (old.low.code + old.high.code) / 2) / old.codes_per_volt
         t = [refine_transition(conv, k, tr.code, mid_v + (tr.vd - mid_v) * old.codes_per_volt / g_new,
                                bisections, repeats) for tr in (old.low, old.high)]
         return k, Gain(t[0], t[1])
 
-    for k, new in _each(parallel, verify, ((1, w1), (3, w3))):
-        count += new.low.conversions + new.high.conversions
-        after[k] = error_lsb(new.codes_per_volt, g2, vref)
-        gains[k] = new
-    return TrimResult(w1, w3, before, after, predicted, count, gains)
+    def write_and_verify(words):
+        nonlocal count
+        conv.set_trim(*words)
+        after = {2: 0.0}
+        for k, new in _each(parallel, verify, ((1, words[0]), (3, words[1]))):
+            count += new.low.conversions + new.high.conversions
+            after[k] = error_lsb(new.codes_per_volt, g2, vref)
+            gains[k] = new
+        return after
+
+    after = write_and_verify((w1, w3))
+    # the step as built, from the gain at the new word; then the words again with it
+    for k, w in ((1, w1), (3, w3)):
+        if abs(w - WORD_MID) >= STEP_MIN_UNITS:
+            steps[k] = (before[k] - after[k]) / (w - WORD_MID)
+            if not STEP_RANGE[0] <= steps[k] <= STEP_RANGE[1]:
+                raise TrimError(f"CDAC{k}: trim step measured {steps[k]:.3f} LSB a unit, outside "
+                                f"{STEP_RANGE[0]}..{STEP_RANGE[1]}")
+    w1b, w3b, predicted = choose_words(before[1], before[3], steps[1], steps[3])
+    if (w1b, w3b) != (w1, w3):
+        w1, w3 = w1b, w3b
+        after = write_and_verify((w1, w3))
+    return TrimResult(w1, w3, before, after, predicted, count, gains, dict(steps), first)

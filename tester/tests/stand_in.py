@@ -1,7 +1,9 @@
 """A converter with known gains, offsets and comparator noise, for the tester's own tests.
 
 Code = floor(512 + g_k(word) * vd / lsb + offset + noise), clipped to 0..1023, where
-g_k(word) = g_k - (word - 16) / 1024: the trim model of the procedure under test."""
+g_k(word) = g_k - (word - 16) * unit. The default unit, 1.08 / 1024, is a step of 0.54 LSB at full
+scale, as the cdac_array bench measures it, and unlike the procedure's nominal 0.5 (design review
+R14), so that a procedure that trusts the nominal step fails the tests with large errors."""
 from __future__ import annotations
 
 import math
@@ -10,18 +12,18 @@ import random
 
 class StandIn:
     def __init__(self, gains, offsets=(0.0, 0.0, 0.0), noise_lsb=0.0, vref=1.2, seed=1,
-                 unit=1.0 / 1024):
+                 unit=1.08 / 1024, units=None):
         self.vref = vref
         self.g = dict(zip((1, 2, 3), gains))
         self.off = dict(zip((1, 2, 3), offsets))
         self.noise = noise_lsb
-        self.unit = unit
+        self.unit = dict(zip((1, 2, 3), units)) if units else {1: unit, 2: unit, 3: unit}
         self.words = {1: 16, 2: 16, 3: 16}
         self.rng = random.Random(seed)
         self.count = 0
 
     def gain(self, k):
-        return self.g[k] - (self.words[k] - 16) * self.unit
+        return self.g[k] - (self.words[k] - 16) * self.unit[k]
 
     def set_trim(self, trim1, trim3):
         self.words[1], self.words[3] = trim1, trim3

@@ -29,7 +29,8 @@ def test_a_factor_of_two_in_the_error_is_seen():
     two = T.trim(StandIn((0.97 + 4.0 / 512, 0.97, 0.97)))
     assert one.before[1] == pytest.approx(2.0, abs=0.1)
     assert two.before[1] == pytest.approx(4.0, abs=0.1)
-    assert two.trim1 - 16 == 2 * (one.trim1 - 16)
+    # with the stand-in's 0.54 LSB step: 2.0 / 0.54 = 3.7 and 4.0 / 0.54 = 7.4 units
+    assert (one.trim1 - 16, two.trim1 - 16) == (4, 7)
 
 
 def test_words_are_chosen_together():
@@ -88,3 +89,48 @@ def test_codes_that_fall_with_input_fail():
     conv = StandIn((-0.97, -0.97, -0.97))
     with pytest.raises(T.TrimError):
         T.trim(conv)
+
+
+def _worst_after(r):
+    return max(abs(r.after[1]), abs(r.after[3]), abs(r.after[1] - r.after[3]))
+
+
+def test_step_unlike_the_nominal_is_measured_and_used():
+    # +/-6 LSB untrimmed with the array's 0.54 LSB step: the nominal 0.5 would choose 28 and 4
+    # and leave +/-0.48, 0.96 LSB between CDAC1 and CDAC3 (design review R14)
+    conv = StandIn((0.97 + 6.0 / 512, 0.97, 0.97 - 6.0 / 512))
+    r = T.trim(conv)
+    assert r.first_words == (28, 4)
+    assert r.steps[1] == pytest.approx(0.54, abs=0.03)
+    assert r.steps[3] == pytest.approx(0.54, abs=0.03)
+    assert (r.trim1, r.trim3) == (27, 5)
+    assert _true_worst(conv) <= 0.2
+    assert _worst_after(r) == pytest.approx(_true_worst(conv), abs=0.1)
+    # 46, the edge and move decisions of the first verification, then 8 + more for the second
+    assert conv.count == r.conversions
+    assert 54 <= r.conversions <= 70
+
+
+def test_unequal_steps_in_both_orders():
+    # CDAC1's unit 0.62 LSB, CDAC3's 0.46 LSB, then swapped: each step is read on its own CDAC
+    g = (0.97 + 5.0 / 512, 0.97, 0.97 - 5.0 / 512)
+    a = StandIn(g, units=(1.24 / 1024, 1.08 / 1024, 0.92 / 1024))
+    b = StandIn(g, units=(0.92 / 1024, 1.08 / 1024, 1.24 / 1024))
+    ra, rb = T.trim(a), T.trim(b)
+    assert ra.steps[1] == pytest.approx(0.62, abs=0.04) and ra.steps[3] == pytest.approx(0.46, abs=0.04)
+    assert rb.steps[1] == pytest.approx(0.46, abs=0.04) and rb.steps[3] == pytest.approx(0.62, abs=0.04)
+    assert _true_worst(a) <= 0.34 and _true_worst(b) <= 0.34
+
+
+def test_small_word_change_keeps_the_nominal_step():
+    conv = StandIn((0.97 + 0.9 / 512, 0.97, 0.97))
+    r = T.trim(conv)
+    assert abs(r.trim1 - 16) < T.STEP_MIN_UNITS
+    assert r.steps[1] == T.STEP_LSB
+    assert conv.count == r.conversions == 46
+
+
+def test_a_trim_that_does_not_move_the_gain_fails():
+    # a broken trim: the word changes nothing, so the measured step is 0
+    with pytest.raises(T.TrimError):
+        T.trim(StandIn((0.97 + 4.0 / 512, 0.97, 0.97), units=(0.0, 1.08 / 1024, 1.08 / 1024)))

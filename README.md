@@ -11,23 +11,26 @@ swing 0 to VREF (1.2 V) per side, the supply is 1.62 to 1.98 V, -40 to 125 C; th
 comes from the system; two 5-bit words trim the CDACs' gains; the outputs are the code, READY and
 the range flags SL1/SL2.
 
-This is the first cut: every block is a transistor circuit of the kit and the whole converter runs
-in ngspice with its synthesised controller, at schematic level with estimated wire loads. Nothing
-is drawn yet and the real-number model does not exist yet; signoff/pending lists everything open.
+This is the first cut with the repairs of its review (design review R12 to R19, docs/review.md):
+every block is a transistor circuit of the kit and the whole converter runs in ngspice with its
+synthesised controller, at schematic level with estimated wire loads. One block is drawn: the CDAC
+array (layout/cdac_array.py), DRC and LVS clean, its matching judged on its extracted netlist in
+its own sign-off (signoff/cdac_array.toml); the converter's rows still simulate its schematic. The
+real-number model does not exist yet; signoff/pending lists everything open.
 
 ## Block diagram
 
 ```
  VINP ─1k(driver)─┬──────────────┬───────────────┬─────────── rngcmp x2 ◄── ladder: R1 = VREF/3,
- VINN ─1k(driver)─┤              │               │               │          VCM = VREF/2, R2 = 2VREF/3
-                  │ bootstrap x2 │ bootstrap x2  │ bootstrap x2  │          (res_high_po, MIM taps)
-                  ▼              ▼               ▼               ▼
-            cdac_array x2   cdac_array x2   cdac_array x2    gelrange_ctrl (SystemVerilog,
-            CDAC1 (+VREF/3) CDAC2 (VCM)     CDAC3 (-VREF/3)   sky130_fd_sc_hd gates; in ngspice
-                  │ topsw        │ topsw         │ topsw       through d_cosim and kit buffers)
-                  └──────────────┴───────┬───────┘              ▲ CLK RST_N RPS_EN SEL1 SEL2
-                            CMPP/CMPN (precharged to VCM)       │ TRIM1[4:0] TRIM3[4:0]
-                                         ▼                      │
+ VINN ─1k(driver)─┤              │               │               │          R2 = 2VREF/3, VCM tap
+                  │ bootstrap x2 │ bootstrap x2  │ bootstrap x2  │          (res_high_po, MIM)
+                  ▼              ▼               ▼               ▼              │ vcmbuf
+            cdac_array x2   cdac_array x2   cdac_array x2    gelrange_ctrl      ▼ VCM = VREF/2
+            CDAC1 (+VREF/3) CDAC2 (VCM)     CDAC3 (-VREF/3)   (SystemVerilog, sky130_fd_sc_hd
+                  │ topsw        │ topsw         │ topsw       gates; in ngspice through d_cosim,
+                  └──────────────┴───────┬───────┘             one ctldrv stage a control line)
+                            CMPP/CMPN (precharged to VCM)       ▲ CLK RST_N RPS_EN SEL1 SEL2
+                                         ▼                      │ TRIM1[4:0] TRIM3[4:0]
                                    sarcmp (StrongARM) ──────────┴──► CODE[9:0] READY SL1 SL2
 ```
 
@@ -35,42 +38,64 @@ Blocks, one SPICE subcircuit a file in cells/: `cdac_array` (one side of a split
 1024 + 31 trim units of cap_mim_m3_1 1.5 x 1.5 um and their bottom-plate drivers; typed out by
 cells/cdac_array.py), `bootstrap` (bootstrapped sampling switch, all thick oxide), `topsw` (top
 plate to comparator and preset switches, at each CDAC), `sarcmp` (StrongARM, nfet_01v8_lvt pair),
-`rngcmp` (two-pair StrongARM), `ladder`. The top level netlist/gelrange.sp is typed out by
-netlist/gelrange.py. Pins, polarities and the controller's cycle-by-cycle timing: docs/interface.md
-("Gelrange: block interfaces and controller timing").
+`rngcmp` (two-pair StrongARM), `ladder`, `vcmbuf` (the VCM buffer that the presets and
+the comparator's precharge draw on), `ctldrv` (the controller's output stage, one inverter on
+VDDD). The top level netlist/gelrange.sp is typed out by netlist/gelrange.py. Pins, polarities
+and the controller's cycle-by-cycle timing: docs/interface.md ("Gelrange: block interfaces and
+controller timing").
+
+## Views
+
+| view | path | state |
+|---|---|---|
+| leaf cells, schematic | cells/*.sp (cdac_array.sp typed out by cells/cdac_array.py) | every block; the converter's rows simulate these |
+| top level | netlist/gelrange.sp (typed out by netlist/gelrange.py) | schematic with estimated wire loads |
+| layout script | layout/cdac_array.py (`make layout` writes build/layout/cdac_array.gds) | cdac_array only: DRC and LVS clean (signoff/cdac_array.toml); the other blocks are not drawn |
+| extracted netlist | written by signoff from the drawn array (C only) | cdac_array only, simulated by its own bench; not yet in the converter |
+| controller RTL | rtl/gelrange_ctrl.sv | tested by tests/rtl (`make -C rtl test`) |
+| controller gate level | build/rtl/gelrange_ctrl.gl.v (Yosys, sky130_fd_sc_hd) | simulated in every converter bench through d_cosim; stock flow in flow/ |
+| real-number model | model/ | not built (signoff/pending, key model) |
 
 ## Results
 
 Every figure is a schematic run (transistors with estimated wire loads, kit models through
-`signoff`); "model" and "extracted" figures do not exist yet. Runs are named by the command and the
-commit of the design they simulated.
+`signoff`) unless it says "extracted"; no figure comes from a model yet. Runs are named by their
+command; "this change" is the tree of the commit that holds this text, and each of its runs was
+made with `signoff sim` on that tree while other runs shared the machine. The CI run of this
+change reruns every row of signoff/gelrange.toml.
 
 | row (specification) | limit | figure | run |
 |---|---|---|---|
-| function_tt: largest code error, DC levels from power-up, tt | <= 3 LSB | 0.71 LSB | `make test` in CI (`signoff run signoff/gelrange.toml`), commit 128dfc5 |
-| function: the same at every corner | <= 3 LSB | 0.71 / 0.50 / 1.78 LSB (tt / ss_cold / ff_hot) | `make test` in CI (`signoff run signoff/gelrange.toml`), commit 128dfc5 |
-| peak_ratio: peak input current, conventional / RPS | >= 2.0 (stretch 2.4) | 2.86 / 2.97 / 2.65 (tt / ss_cold / ff_hot), stretch met too: conventional 389 / 379 / 379 uA, RPS 136 / 128 / 143 uA (the larger of the RPS part, 16 conversions of a continuous sine, and the boundary part, 4 choices 5 mV before a crossing), references settled, nothing of the bench's own in the window | `signoff sim signoff/gelrange.toml peak --corner C` for each corner, commit 11c5f49 |
-| analog_power: VDDA and VREF at 1.8 V, 27 C, 1 MS/s | <= 50 uW | 15.2 uW (VDDA 4.5, VREF 10.6; VDDD 1.6 apart), references settled | `signoff sim signoff/gelrange.toml power --corner tt`, commit 11c5f49 |
-| gain_mismatch: after trim, ss_cold, 3 mismatch samples | <= 0.5 LSB | 0.049 / - / 0.041 LSB for samples 1 / 2 / 3 (sample 2's run was killed for memory; notes, design failures); untrimmed 0.08 / - / 0.04 LSB, so the words stay 16. The same bench on the tree just before the reset change (references settled): 0.029 to 0.049 LSB over all three samples | `signoff sim records/long.toml trim -j 1 --corner ss_cold --samples 3`, commit 11c5f49; not in CI, so pending |
-| staircase_inl: 32 levels after trim | <= 2 LSB | 0.71 / 0.87 LSB at tt / ss_cold (nominal devices, references settled); ff_hot: the run was killed for memory (notes, design failures), the first cut's 1.32 LSB (cells of commit cf5f518) stands | `signoff sim records/long.toml staircase --corner C`, commit 11c5f49; not in CI, so pending |
+| function_tt: largest code error, DC levels from power-up, tt | <= 3 LSB | 0.842 LSB | `signoff sim signoff/gelrange.toml convert --corner tt`, this change |
+| function: the same at every corner | <= 3 LSB | 0.842 / 0.502 / 1.779 LSB (tt / ss_cold / ff_hot); code margin at Vd = +/-VREF 17 / 18 / 15 codes (R3); every flag of the levels 35 mV either side of both boundaries right | `signoff sim signoff/gelrange.toml convert --corner C`, this change |
+| peak_ratio: peak input current, conventional / RPS | >= 2.0 (stretch 2.4) | 2.84 / 2.95 / 2.77 (tt / ss_cold / ff_hot), stretch met too: conventional 390 / 380 / 381 uA, RPS 137 / 129 / 138 uA (the larger of the RPS part, 16 conversions of a continuous sine, and the boundary part, 4 choices 5 mV before a crossing: 114 / 109 / 113 uA), references settled; presets within 1.9 / 1.2 / 8.1 mV of their targets before every RPS choice | `signoff sim signoff/gelrange.toml peak --corner C`, this change |
+| analog_power: VDDA and VREF at 1.8 V, 27 C, 1 MS/s | <= 50 uW | 28.7 uW (VDDA 18.1, of it the VCM buffer's 13.6 by its own bench; VREF 10.6; VDDD 0.8 apart), references settled | `signoff sim signoff/gelrange.toml power --corner tt`, this change |
+| weight_dnl (signoff/cdac_array.toml): the drawn array alone, 5 mismatch samples | <= 0.9 LSB | 0.306..0.397 / 0.252..0.352 / 0.382..0.466 LSB at tt / ss_cold / ff_hot, extracted (C only); the schematic array gives 0.008 without mismatch | `signoff run -j 3 signoff/cdac_array.toml`, this change: SIGNOFF PASS |
+| gain_mismatch: after trim, ss_cold, 3 mismatch samples | <= 0.5 LSB | 0.049 / - / 0.041 LSB for samples 1 / 2 / 3 (sample 2's run was killed for memory); not rerun on this change | `signoff sim records/long.toml trim -j 1 --corner ss_cold --samples 3`, commit 11c5f49; not in CI, so pending |
+| staircase_inl: 32 levels after trim | <= 2 LSB | 0.71 / 0.87 LSB at tt / ss_cold (nominal devices); ff_hot: not run since the first cut (1.32 LSB, cells of commit cf5f518); not rerun on this change | `signoff sim records/long.toml staircase --corner C`, commit 11c5f49; not in CI, so pending |
 | dnl, sndr, model_agreement (model) | 0.9 LSB, 54 dB, 1 LSB | no model yet | pending |
-| ctrl_reset: unknown outputs after reset, Icarus, gate level | 0 | 0 | `signoff sim signoff/gelrange.toml ctrl_flow ctrl_reset`, the controller of commit 11c5f49 |
+| ctrl_reset: unknown outputs after reset, Icarus, gate level | 0 | 0 | `signoff sim signoff/gelrange.toml ctrl_flow ctrl_reset`, the controller of commit 11c5f49 (unchanged since) |
 | ctrl_route / ctrl_setup / ctrl_hold: stock flow, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / +0.27 / +0.09 ns | same run |
 | ctrl_power (reported, no limit) | - | 531 uW (the larger corner; OpenSTA's default activity, mostly the 32 MHz clock into the flops) | same run |
 | ctrl_bench (self-checking bench around the model) | 0 failures | no model yet | pending |
 
-The benches of steady-state figures (peak, power, and the tester's trim and staircase decks) start
-from settled references: the supplies and VREF are up in the initial operating point, so the
-ladder's taps start at their DC values (benches/fixture.sp; design review R12). convert still
-starts from a supply ramp. The controller holds every top plate at VCM in reset and through the
-first flush (since commit 11c5f49), so a long reset leaves nothing floating that the flush would
-pull VCM down with; at ff_hot the floating plates had cost the first frames after reset 277 uA
-(notes, design failures). The function and code-margin figures below and in the table are from
-commit 128dfc5, before both changes; the CI run of this change reruns them.
+Other figures of this change (schematic unless said; `signoff sim signoff/gelrange.toml BENCH
+--corner C`):
 
-Code margin at Vd = +/-VREF (design review R3): 17 / 18 / 15 codes (tt / ss_cold / ff_hot), the
-same CI run; every range flag of the levels 35 mV either side of both boundaries was right and the
-level Vd = 0 converted to 511 / 512 / 511.
+- Wake-up (design review R12; bench wakeup, from a 50 ns supply ramp, RPS, four levels 35 mV
+  either side of both boundaries): 8.2 / 9.2 / 5.2 us at tt / ss_cold / ff_hot from the start of the supply ramp (7.9 / 8.9 / 4.9 us from the reset's release): conversions 7 / 8 / 4 are the first from which every code and flag is right; before them the range flags of the levels 35 mV from a boundary are wrong while the ladder's R1 and R2 taps (5.5 pF on ~163 kOhm) settle, and the references start settled in every bench of steady-state figures.
+- Input current after a flush and after a refresh against steady frames (R18; benches
+  refresh_lo, _mid, _hi, DC input Vd = +0.6 V, tt): after a flush / after a refresh / steady 88.2 / 85.3 / 84.2 uA at VREF/2 - 50 mV, 63.6 / 63.8 / 64.1 uA at VREF/2 and 95.6 / 93.2 / 92.7 uA at VREF/2 + 50 mV: at most 4.7 % over steady (limit of the review: 10 %); VCM's lowest over the frames 12.8 / 5.6 / 0.3 mV below VREF/2.
+- VCM buffer (bench vcmbuf, tt / ss_cold / ff_hot): 13.6 / 8.0 / 21.4 uW, phase margin 69 / 76 /
+  64 degrees, a 2.15 pC flush at +/-50 mV of input common mode leaves <= 0.14 / 1.24 / 0.04 mV 10 ns
+  before the next preset and 13..18 mV at the end of its own preset.
+- Range comparator: its threshold moves ~102 mV at every corner as the input's common mode moves
+  50 mV from VREF/2 (bench rngcmp; design review R19, open: signoff/pending).
+- The converter's gain: +/-VREF converts to about 17 and 1006 at tt (code gain ~0.97 by design, the
+  over-range margin of R3), so the codes 0..15 and 1008..1023 are not reached from inputs inside
+  +/-VREF at any corner (margins 17 / 18 / 15 codes).
+- The drawn array, extracted (bench cdac on it, signoff/cdac_array.toml): DRC (KLayout's kit deck
+  and Magic) and netgen LVS clean; 31,381 um2; its own bench on it: top-plate node 1142..1150 / 1124..1131 / 1165..1175 Cu at tt / ss_cold / ff_hot (schematic 1056.6 / 1056.3 / 1056.9: 0.378 fF a unit of wiring on every bottom plate, a gain term), the MSB half settled to 0.1 % in 19.1..19.6 ns at ss_cold (schematic 15.1, budget 20; C-only extraction, so wire resistance would add), wiring 3,210 fF. The converter's rows still simulate the schematic array (signoff/pending, key layout).
 
 Block figures (schematic, each block's own bench, tt / ss_cold / ff_hot), from the cell headers:
 bootstrap Ron <= 339 / 425 / 349 ohm, turn-on 1.25 / 1.99 / 1.03 ns; cdac_array node 1063 Cu
@@ -82,56 +107,67 @@ rngcmp decides 20 mV beyond threshold in 5.2 / 7.2 / 4.7 ns; ladder draws 1.66 u
 ## Set-up
 
 Needs `signoff`, the project's sign-off tool, on the PATH (with ngspice 45, Icarus, Yosys, OpenROAD
-with ORFS in $FLOW_HOME, and SKY130 in $PDK_ROOT). Only a last line of `SIGNOFF PASS` from
-`signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
-list.
+with ORFS in $FLOW_HOME, Magic, netgen, KLayout, and SKY130 in $PDK_ROOT), and gdstk from PyPI for
+the layout script. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
 
     make          # builds the controller, then simulates one typical conversion run (the convert
-                  # bench at tt, about 30 CPU-minutes) and prints its codes
-    make test     # what CI runs: pytest, the controller's testbench, `signoff run` whole on each
-                  # configuration in signoff/, then signoff/pending
+                  # bench at tt) and prints its codes
+    make test     # what CI runs: pytest, the controller's testbench, the array's layout, then
+                  # `signoff run` whole on each configuration in signoff/, then signoff/pending
 
-`make trim` and `make staircase` run the two benches that do not fit CI's budget
-(records/long.toml); `make netlists` types the generated netlists out again.
+`make trim` and `make staircase CORNER=C` run the two benches that do not fit CI's budget
+(records/long.toml); `make blocks CORNER=C` reruns every leaf cell's own bench; `make wakeup` the
+wake-up time at every corner; `make refresh` the input current after a flush and a refresh at
+three input common modes; `make layout` draws the array; `make netlists` types the generated
+netlists out again.
 
 ## Simulation cost
 
-Measured on commit 11c5f49 with /usr/bin/time around `signoff sim` (user CPU of ngspice and its
-children, one thread a run), while 12 or 13 ngspice runs shared the eight cores: the power bench
-(11.4 us simulated, 10 conversions and a flush at tt) took 684 CPU-s, about 60 CPU-s a conversion;
-the peak bench 2,657 / 2,497 / 2,579 CPU-s at tt / ss_cold / ff_hot. Those two rows of the table
-below are from these runs; the others are the first cut's, described next.
+The controller's interface was redesigned for cost (design review R17): one ctldrv stage (two
+transistors) on each of the 69 switching lines where a kit buf_1 (four) sat on all 131 lines,
+pins and static lines included. Measured with /usr/bin/time on a 5.4 us copy of the convert deck
+(power-up, the flush and four conversions, tt, plain ngspice on signoff's netlist), the two run
+side by side while six other ngspice runs shared the eight cores:
 
-One conversion of the whole converter at tt costs about 80 CPU-seconds (ngspice, one thread,
-KLU): a run of a flush and four conversions took 391 CPU-s and one of the flush alone 71 CPU-s
-(build/cpu, plain ngspice on the committed cells at tt, measured while other runs shared the
-machine). Loading the kit's models and expanding the ~1,400 transistors takes about 35 s of
-each run. Per bench and corner, CPU-minutes: convert and power from that rate; peak, trim and
-staircase from the wall time of each process in the first cut's runs (commit 128dfc5 and
-before); wall times in brackets, with up to twelve runs sharing eight cores:
+| | CPU-s | of it loading and subcircuit expansion | codes of the four levels |
+|---|---|---|---|
+| before (kit buffers) | 582 | ~35 | 512, 981, 42, 841 |
+| after (ctldrv) | 245 | 36 (28 expansion, 7 parsing) | 511, 981, 42, 841 |
+
+ngspice's rusage for the "after" run: 40,573 Newton iterations over 11,563 time points (9,812
+accepted), 76 % of the transient in device loading. That is ~39 CPU-s of transient a conversion
+under that load, not the 20 aimed at: the rest is the analog blocks' ~1,000 transistors, and the
+time steps their edges force (about 1,800 accepted points a us). `.option bypass=1` saved 10 % more
+on the same deck and was not taken (a simulator setting is judged on whole benches, not tried
+here on them). signoff/pending, key sim_cost.
+
+Per bench and corner on this change, CPU-minutes of ngspice (from `ps` near each run's end),
+measured while 12 to 17 ngspice runs shared the eight cores, which raises CPU time a conversion
+by about half against the lightly loaded figure above; wall times in brackets:
 
 | bench | conversions + flushes | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| convert | 18 + 4 | ~31 (38 wall) | ~31 (38 wall) | ~31 (38 wall) |
-| peak (three parts side by side) | 16 + 1, 17 + 2 and 4 + 1 | 44 (26 wall) | 42 (25 wall) | 43 (25 wall) |
-| power | 10 + 1 | 11.4 (16 wall) | - | - |
-| trim (records/long.toml) | 46 + 3 a sample, three processes | - | 170 for three samples, one at a time (85 wall) | - |
-| staircase (records/long.toml) | 46 + 32 and 3 + 4, three then four processes | 125 (53 wall) | 117 (51 wall) | - (killed for memory; first cut ~105) |
+| convert | 18 + 4 | ~27 (49 wall) | ~27 (49 wall) | ~27 (48 wall) |
+| peak (three parts side by side) | 16 + 1, 17 + 2 and 4 + 1 | ~20 a part, ~55 in all (~29 wall) | the same | the same | |
+| power | 10 + 1 | ~15 (24 wall) | - | - |
+| wakeup | 16 + 1 | ~18 (25 wall) | ~18 (25 wall) | ~18 (25 wall) | |
+| trim (records/long.toml), nominal devices | 46 + 3, three processes | 59 (36 wall) | - | - |
+| cdac_array's sign-off (`signoff run -j 3`): 15 runs of the array's bench, DRC, LVS | - | 60 for all corners and samples (38 wall) | | |
 | ctrl_flow | - | 4 (2.5 wall on 8 cores) | - | - |
-| ctrl_reset | - | < 0.1 | - | - |
 
-CI took 63 minutes on 8 cores: `.ci/run` on a clean clone of commit 128dfc5 with an empty HOME,
-2026-12-25, with up to three other ngspice runs sharing the machine. Of that, signoff's rows took
-37 minutes (convert 33 to 34 minutes wall a corner, eleven processes on eight cores) and the two
-faults 24 (the circuit fault reruns convert at tt). That is over the 30 minutes the plan aims at;
-the trim and staircase benches would add about 5 CPU-hours and are kept out of CI, their rows
-pending.
+The convert figures are of the range comparator that was tried and taken out (notes); the others
+are of this change's circuit. The pipe-mode processes of the tester (trim, staircase) grow by ~70
+MB a conversion (1.97 GB at the end of the trim's 18-conversion processes), which with the CPU
+keeps trim and staircase out of CI: with them CI would take an estimated ~100 minutes.
+
+CI: the last CI run before this change (commit 92339dc) took 68 minutes on 8 cores, signoff's rows 40 and the two faults 28; this change adds the array's sign-off and lowers the cost of the converter's benches. Its own CI time is not known when this is written; the plan aims at 30 minutes
 
 ## Repository
 
-cells/ leaf SPICE; netlist/ top level; rtl/ controller, synthesis, reset test; benches/ decks;
-tester/ the production-trim procedure, the measurements and the command benches, with tests;
-flow/ the controller through ORFS; signoff/ the sign-off configuration, the locked limits and the
-pending list; records/ the long benches; tests/ the controller's testbenches and the planted
-faults; docs/ interface, review table, datasheet; doc/ the second design review; notes/ design
-failures.
+cells/ leaf SPICE; netlist/ top level; layout/ the array's layout script and its plot; rtl/
+controller, synthesis, reset test; benches/ decks; tester/ the production-trim procedure, the
+measurements and the command benches, with tests; flow/ the controller through ORFS; signoff/ the
+sign-off configurations, the locked limits and the pending list; records/ the long benches;
+tests/ the controller's testbenches and the planted faults; docs/ interface, review table,
+datasheet, the second design review, layout plot; notes/ design failures.

@@ -2,8 +2,8 @@
 
 10-bit, 1 MS/s fully differential SAR ADC with Range Pre-selection Sampling, SKY130 hard macro.
 Every figure below comes from a schematic run (transistors of the kit, estimated wire loads) and
-names its bench; nothing is drawn or extracted yet, and no figure comes from a model. The README's
-results table names the runs and commits.
+names its bench, except the CDAC array's matching, which comes from its extracted layout (the only
+drawn block); no figure comes from a model. The README's results table names the runs.
 
 ## Pins
 
@@ -12,13 +12,13 @@ results table names the runs and commits.
 | VINP, VINN | in | differential input, 0 to VREF each, common mode VREF/2 |
 | VREF | in | 1.2 V reference (the bench feeds it through 10 ohm); 36 pF MIM decoupling inside |
 | VDDA | supply | analog, 1.62 to 1.98 V |
-| VDDD | supply | controller and interface buffers, same range as VDDA |
+| VDDD | supply | controller and its output stages, same range as VDDA |
 | VSS | supply | ground |
 | CLK | in | 32 MHz, 32 cycles a conversion (1 MS/s) |
 | RST_N | in | active low; released synchronously; the first frame after release is a flush. In reset every CDAC's top plates and the comparator inputs are held at VCM |
 | RPS_EN | in | 1: Range Pre-selection Sampling; 0: conventional sampling on the CDAC that SEL chooses |
 | SEL1, SEL2 | in | conventional mode: {SEL2, SEL1} = 01 CDAC1, 00 or 11 CDAC2, 10 CDAC3 |
-| TRIM1[4:0], TRIM3[4:0] | in | gain trim of CDAC1 and CDAC3, 0.5 LSB at full scale a step, 16 nominal (CDAC2 fixed at 16) |
+| TRIM1[4:0], TRIM3[4:0] | in | gain trim of CDAC1 and CDAC3, -0.54 LSB at full scale a step (bench cdac_sample; the production trim measures it), 16 nominal (CDAC2 fixed at 16) |
 | CODE[9:0] | out | code, 512 at Vd = 0 for unit gain; valid from READY until the next READY |
 | READY | out | high for one CLK cycle (cycle 25 of the frame) when a new code is out |
 | SL1, SL2 | out | the CDAC that converted: SL1 CDAC1 (range 1, Vd > VREF/3), SL2 CDAC3 (range 3), neither CDAC2 |
@@ -33,21 +33,31 @@ preset (interface document, "trim").
 
 | figure | value | bench |
 |---|---|---|
-| largest code error from the endpoint line, DC levels in both modes | 0.71 / 0.50 / 1.78 LSB | convert |
+| largest code error from the endpoint line, DC levels in both modes | 0.842 / 0.502 / 1.779 LSB | convert |
 | code margin at Vd = +/-VREF (codes left before 0 or 1023) | 17 / 18 / 15 | convert |
-| code gain (sampled over switched capacitance) at trim 16 | about 0.96 | cdac |
-| peak input current from the 1 kohm driver, conventional and RPS, full-scale sine at 15/32 fs, and their ratio | 389 / 379 / 379 uA and 136 / 128 / 143 uA: ratio 2.86 / 2.97 / 2.65 (specification >= 2.0, stretch 2.4) | peak, commit 11c5f49 |
-| analog power (VDDA + VREF), RPS, near-Nyquist sine, tt | 15.2 uW | power, commit 11c5f49 |
-| controller power from the flow (default activity, the larger of slow and fast) | 531 uW | ctrl_flow, commit 11c5f49 |
-| gain trim step | -0.54 / -0.53 / -0.54 LSB at full scale | cdac |
+| code gain (sampled over switched capacitance) at trim 16 | 0.974 / 0.972 / 0.977: +/-VREF converts to about 17 and 1006 at tt, so codes near 0 and 1023 are not reached from inputs inside +/-VREF (the over-range margin, design review R3) | cdac_sample, convert |
+| peak input current from the 1 kohm driver, conventional and RPS, full-scale sine at 15/32 fs, and their ratio | 390 / 380 / 381 uA and 137 / 129 / 138 uA: ratio 2.84 / 2.95 / 2.77 (specification >= 2.0, stretch 2.4) | peak |
+| input current after a flush or a refresh against a steady frame, DC input, input common mode VREF/2 - 50 mV / VREF/2 / VREF/2 + 50 mV, tt | +4.7 / -0.4 / +3.1 % (after a flush 88.2 / 63.6 / 95.6 uA, steady 84.2 / 64.1 / 92.7 uA) | refresh_lo, refresh_mid, refresh_hi |
+| analog power (VDDA + VREF), RPS, near-Nyquist sine, tt | 28.7 uW (VDDA 18.1, of it the VCM buffer's 13.6; VREF 10.6) | power |
+| wake-up: supply ramp to the first conversion from which codes and range flags are right | 8.2 / 9.2 / 5.2 us from the supply ramp (7.9 / 8.9 / 4.9 us from the reset's release); the codes are right from the first conversion, the range flags of inputs near a boundary from then on | wakeup |
+| controller power from the flow (default activity, the larger of slow and fast) | 531 uW | ctrl_flow, the controller of commit 11c5f49 (unchanged since) |
+| gain trim step | -0.54 / -0.53 / -0.54 LSB at full scale | cdac_sample |
 | sampling switch on-resistance, worst over 0..1.2 V | 339 / 425 / 349 ohm | bootstrap |
 | comparator input noise, estimate from .noise | 0.35 / 0.25 / 0.50 mV rms | sarcmp_noise |
 | comparator offset sigma, 10 mismatch samples at tt | 1.0 mV | sarcmp |
-| range threshold error, nominal | 1.0 / 0.3 / 1.4 mV | rngcmp |
+| range threshold error, nominal, and its largest move over input common modes VREF/2 +/- 50 mV | 1.0 / 0.3 / 1.4 mV; 101.8 / 101.8 / 102.5 mV (design review R19, not mended: the threshold holds only at the common mode VREF/2) | rngcmp |
+| range threshold, 10 mismatch samples at tt | mean +4.9 mV, sigma 4.0 mV | rngcmp |
+| VCM buffer: power, phase margin, error before the next preset after a 2.15 pC flush at +/-50 mV of input common mode | 13.6 / 8.0 / 21.4 uW; 69 / 76 / 64 degrees; <= 0.14 / 1.24 / 0.04 mV | vcmbuf |
+| CDAC array, drawn and extracted: DNL from its bit weights, 5 mismatch samples | 0.306..0.397 / 0.252..0.352 / 0.382..0.466 LSB (limit 0.9) | cdac on the extracted array (signoff/cdac_array.toml) |
 
-Linearity and trim, outside CI (records/long.toml, commit 11c5f49): 32 DC levels after trim stay
-within 0.71 / 0.87 LSB of the endpoint line at tt / ss_cold with nominal devices (staircase); the
-gain mismatch after trim at ss_cold with mismatch is 0.049 and 0.041 LSB in two of the three
-fixed-seed samples (trim; the third run was killed for memory). Not characterised yet: the
-staircase at ff_hot since the reset change, DNL and SNDR (the model), the crossing corners, the
-wake-up time, layout. signoff/pending lists each.
+Input common mode: the rows above hold at VREF/2. Over VREF/2 +/- 50 mV the range comparator's
+threshold moves by about twice the offset (so a wrong range choice near a boundary costs input
+current, never the code); the VCM buffer is characterised there, and the refresh benches run the
+whole converter there.
+
+Linearity and trim, outside CI (records/long.toml, commit 11c5f49, before the interface, VCM
+buffer and range comparator of this change): 32 DC levels after trim stay within 0.71 / 0.87 LSB
+of the endpoint line at tt / ss_cold with nominal devices (staircase); the gain mismatch after
+trim at ss_cold with mismatch is 0.049 and 0.041 LSB in two of the three fixed-seed samples (trim;
+the third run was killed for memory). Not characterised yet: the staircase at ff_hot since the
+first cut, DNL and SNDR (the model), the crossing corners. signoff/pending lists each.

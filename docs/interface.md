@@ -10,13 +10,17 @@ exact edges, and the preset and refresh sequence.
 | net | value | what it feeds |
 |---|---|---|
 | VDDA | 1.62 to 1.98 V (the corner's vdd) | comparators, bootstraps, switch gates, array-local logic |
-| VDDD | same as VDDA in every bench | the controller and the kit interface buffers |
+| VDDD | same as VDDA in every bench | the controller and its output stages (ctldrv) |
 | VREF | 1.2 V from the bench through 10 ohm | CDAC bottom-plate drivers, the ladder |
-| VCM | VREF/2 from the ladder | presets, comparator precharge, trim units after the sample |
+| VCM | VREF/2: the ladder's tap through the VCM buffer (vcmbuf) | presets, comparator precharge, trim units after the sample |
 | VSS | 0 V | |
 
-Every control input of a leaf cell is a logic level 0 / VDDD, driven by a kit buffer
-(sky130_fd_sc_hd) on VDDD. Every comparator output drives the input of one kit buffer.
+Every switching control input of a leaf cell is a logic level 0 / VDDD, driven by one ctldrv
+stage on VDDD (an inverter with the devices of sky130_fd_sc_hd__buf_1's output stage; the
+controller's last gate hands it the complement). The trim inputs TT of the arrays are static and
+come from the controller's outputs without a stage of their own, as do the output pins. Every
+comparator output carries one controller input's load (2.1 fF) and is read by the controller
+directly.
 
 ## Leaf cells (ports in this order)
 
@@ -44,7 +48,14 @@ Every control input of a leaf cell is a logic level 0 / VDDD, driven by a kit bu
 undecided. Instance 1: INP = VINP, INN = VINN, REFP = R2, REFN = R1 (range 1 when OUTP).
 Instance 3: INP = VINN, INN = VINP, REFP = R2, REFN = R1 (range 3 when OUTP).
 
-**ladder** `VREF R1 VCM R2 VSS` — R1 = VREF/3, VCM = VREF/2, R2 = 2 VREF/3.
+**ladder** `VREF R1 VCM R2 VSS` — R1 = VREF/3, VCM = VREF/2, R2 = 2 VREF/3. Its VCM tap feeds
+only the vcmbuf.
+
+**vcmbuf** `IN OUT FB VDDA VSS` — OUT (the VCM net, with the cell's 60 pF) follows IN (the
+ladder's VCM tap); FB senses OUT at the load and is tied to it in the top level.
+
+**ctldrv** `A Y VDD VSS` — Y = not A: the controller's output stage into a switching control
+input.
 
 ## Controller ports (gelrange_ctrl)
 
@@ -52,7 +63,7 @@ Inputs: `clk rst_n rps_en sel1 sel2 trim1[4:0] trim3[4:0] cmp_p cmp_n r1p r1n r3
 Outputs: `code[9:0] ready sl1 sl2 pre cclk rclk`, and for each CDAC k = 1, 2, 3:
 `trk_k con_k prs_k ns_k up_k[9:1] dn_k[9:1] tt_k[4:0]`.
 
-The top level maps up/dn to the two arrays of CDAC k through one kit buffer a signal, each driving
+The top level maps up/dn to the two arrays of CDAC k through one ctldrv stage a signal, each driving
 one input of each array: P array `Lk = dn[k]`, `Rk = up[k]`; N array `Lk = up[k]`, `Rk = dn[k]`.
 So `dn[k] = 1` lowers the P top plate and raises the N top plate by bit k's weight; `up[k] = 1`
 does the opposite. All zero is the start pattern.

@@ -59,7 +59,8 @@ At INP = INN = 1.2 V (Vd = 0, a 1.2 V common mode) OUTP wins at every corner. Ca
 reference pair is nearly off, and the channel charge that the input devices draw partly from
 DP/DN when the source node falls (it lifts DP/DN 0.8 V above VDDA) decides instead of the
 nA-level difference current. Correct at 0.6 V common mode over Vd = -1.2..+1.2 V and at (0, 0).
-Not fixed: a stronger tail raises the kickback; larger drain nodes raise the energy.
+Not fixed: a stronger tail raises the kickback; larger drain nodes raise the energy. The
+switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not in the product.
 
 ## ctrl_flow: range-comparator inputs missed setup by 1.1 ns at the slow corner
 - Seen: setup_slack_ns = -1.12 (r1p, r1n, r3p, r3n into the falling-edge choice, trk and ns
@@ -196,3 +197,84 @@ Not fixed: a stronger tail raises the kickback; larger drain nodes raise the ene
 - Fix: not a design fault. Run at most about eight tester processes at once on this machine
   (`make trim` and `make staircase` run one configuration each); neither the ff_hot staircase nor
   trim sample 2 was rerun in this change (README, results).
+
+## Whole converter: three quarters of the CPU in the controller's kit buffers
+- Seen: design review R17 measured ~65 CPU-s a simulated us at tt, three quarters of it in the 131
+  sky130_fd_sc_hd__buf_1 between the controller's bridges and the cells, at the pins and on the
+  bench's output loads.
+- Cause: a two-stage kit cell (four transistors) on every controller line, static ones (the trim
+  words) and pins too; their count, not their bare junctions, was the cost.
+- Fix: one inverter stage of the project's own (cells/ctldrv.sp, buf_1's output devices with
+  junction areas) on each of the 69 switching lines, fed the complement by a d_inverter in the
+  controller's digital model; the trim words, the pins and the comparator outputs (with a 2.1 fF
+  gate load) need no stage. A 5.4 us copy of the convert deck (flush and four conversions, tt)
+  took 582 CPU-s before and 245 after, run side by side with six other ngspice runs, with the
+  same four codes but one (Vd = 0: 512 before, 511 after). `.option bypass=1` saved a further 10 %
+  on the same deck and was not taken. One conversion still costs ~39 CPU-s of transient under
+  that load (README, simulation cost): over the 20 CPU-s aimed at.
+
+## tester: a transition in the bracket's last cell read as outside it
+- Seen: with a stand-in converter whose trim step is 0.54 LSB, the verification of CDAC1 at word
+  28 failed: "transition above code 49 not within 1.0 LSB of the predicted -1.11633 V", with the
+  transition 0.45 LSB below the prediction, inside the bracket.
+- Cause: the bisection leaves its lower end on the bracket's edge when the transition lies in the
+  last of its 16 cells; the procedure took that for "outside the bracket". The prediction used the
+  nominal 0.5 LSB step, so with 12 units it missed by 0.45 LSB (design review R14).
+- Fix: one decision at the edge itself tells the two apart; a bracket that does miss moves one
+  width that way (at most twice), and the words are solved again with the step measured over the
+  word change (tester/trim.py; tests with a 0.54 LSB stand-in step).
+
+## VCM: the preset reference sagged at a flush and followed the input's common mode
+- Seen: design review R18: a flush pulled VCM from 0.579 to 0.524 V, a refresh to 0.499 V, and VCM
+  followed the input's common mode (0.561 / 0.592 / 0.624 V for 0.55 / 0.60 / 0.65 V).
+- Cause: every preset shorts top plates carrying the input's common mode onto the ladder's tap, a
+  ~183 kOhm source behind 22 pF.
+- Fix: a buffer (cells/vcmbuf.sp, 13.6 uW at tt) drives VCM from the tap with 60 pF on its output;
+  the tap keeps 3.6 pF, which also shortens the references' start-up from ~30 to 10..15 us (R12).
+  On the way: an integrating loop paid each kick back as an overshoot (5..10 mV before the next
+  preset), so the loop is proportional with a replica setting its rest point; a 1 kH loop break
+  was no break at 1 Hz (1 GH now); the output stage's 3 uA at ss_cold could not source a flush's
+  average 2.15 uA with margin until its mirrors went to L = 2 um; 58.6 degrees at ff_hot until RZ
+  fell from 350 to 270 kOhm (bench vcmbuf).
+
+## rngcmp: threshold moves by twice the input's common mode (open)
+- Seen: design review R19; bench rngcmp's threshold at input common modes VREF/2 -/+ 50 mV errs
+  by +102.8 / -100.7 mV at tt (+101.3 / -101.5 at ss_cold, +104.0 / -97.3 at ff_hot).
+- Cause: near the threshold the REFN- and INN-gated devices sit at 0.35..0.45 V, below the
+  nfet_01v8's threshold voltage, so the comparator weighs INP against REFP alone.
+- Tried: lvt devices on INP/REFP and native ones on INN/REFN (2..13 mV of shift, but the wrong
+  sign at (0, 0), 12..20 uA of kickback and ~17 mV of sigma from the native's matching); then a
+  switched-capacitor front end: a capacitor a side on the latch's gates, reset to REFP with the
+  bottom plates on INN and REFN, moved to INP and REFP before a delayed latch fires, so the gates
+  see k((INP - INN) - (REFP - REFN)). In its bench: shift 0.15 / 5.4 / 0.07 mV, mean -1.1 and
+  sigma 3.8 mV at tt, (1.2, 1.2) right, but 0.31 / 0.24 / 0.44 pJ, 18..31 uA of input current and
+  7.8 / 9.3 / 8.0 ns. In the whole converter it gave function 0.705 LSB at tt and 1.46 at ff_hot,
+  but at ss_cold the level Vd = +1.14 V (frame 2, the first after power-up's Vd = 0) went to
+  CDAC2, a wrong range flag (code_error_lsb 1024; signoff sim signoff/gelrange.toml convert,
+  the commit that holds this comparator); with it the peak ratio was 2.59 at ss_cold (the
+  boundary part 147 uA) and 2.71 at ff_hot. On the way: gates that followed the input's common
+  mode (the REFP switch barely conducted at ss_cold, 7.8 mV), 0.42 um evaluation switches (52 mV
+  at ss_cold: the latch fired before the bottom plates settled), a short tail (26 mV at ss_cold
+  from the firing kick).
+- Not fixed: the front end is kept in the project's history (its commit and the one that takes
+  it out) and the first cut's comparator is back; the frame-2 miss at ss_cold is not diagnosed.
+
+## refresh bench: a second transient in one ngspice
+- Seen: the first form of the refresh bench ran its three common modes one after another in one
+  deck (alterparam, reset, tran); the first gave figures, the next two "This VVP simulation has
+  already run and can not be reused" and currents of 4e-6 uA.
+- Cause: the d_cosim controller (Icarus) runs once a process.
+- Fix: one deck a common mode (benches/refresh_lo.sp, _mid, _hi around refresh_body.sp).
+
+## cdac_array layout: couplings onto TOP found by extraction
+- Seen (first extractions of layout/cdac_array.py): TOP's channel track beside L1's (13.5 fF, a
+  2.5 Cu kick when L1 moves); bit 1's halves in the top and bottom rows (0.63 / 0.28 fF to TOP);
+  every device stub crossing TOP's track (~29 fF on TOP); first DRC: a met1 spacing and a via2
+  enclosure error.
+- Fix: VSS's track beside TOP's (0.25 fF), bit 1 in the middle rows (0.49 / 0.48 fF), the gates
+  onto TOP at the row's left end (TOP's total 523 to 494 fF, every L/R line under 0.1 fF to
+  TOP), both DRC errors mended. Left: each half of bit 6 has 1.3 fF (0.24 Cu) more to TOP inside
+  its gates onto TOP, most of the array's DNL.
+- The array's own sign-off first failed on its bench, which also held a bootstrap and a topsw
+  (not drawn): the bench is now the array alone (benches/cdac.sp), and the sampling part moved
+  to benches/cdac_sample.sp.

@@ -1,13 +1,11 @@
-Gelrange design review: second round
-====================================
+# Gelrange design review: second round
 
 Cases found by reading the plan (architecture plan, revision 2) and the specification; none was
 simulated when it was raised. Each entry says whether it held for the plan, what the product does
 about it now, and which bench case or test shows it. The first round (R1 to R11) is in the
 project's review table (Gelrange review table).
 
-1. Unused CDACs are never refreshed
------------------------------------
+## 1. Unused CDACs are never refreshed
 Held for the plan: only the converting CDAC was preset after a conversion, so with a quiet input
 in range 2 the presets of CDAC1 and CDAC3 could leak away (1 nA on 5.6 pF is 0.18 V/ms at 125 C)
 and bring back the conventional peak, or twice it.
@@ -19,8 +17,7 @@ controller's testbench checks the refresh frames and their order (rtl tests, RTL
 Still open: the peak case at ff_hot after a long stay in range 2 is not built (signoff/pending,
 key peak_long_stay).
 
-2. A range threshold 150 mV off passes every row
-------------------------------------------------
+## 2. A range threshold 150 mV off passes every row
 Held for the plan: the convert bench judged range flags only at Vd = 0, +/-0.8 and +/-1.14 V,
 and the peak bench's 16 phases never land next to a boundary, so a threshold at +/-0.55 V
 would have read a ratio of 2.26 while the true one is 1.94.
@@ -29,8 +26,7 @@ Now: the convert bench adds levels 35 mV either side of both boundaries, with fl
 the peak bench adds four conversions whose range choice falls 5 mV before each of the four
 boundary crossings of the near-Nyquist sine; the largest current of all counts.
 
-3. The trim relies on single noiseless decisions
-------------------------------------------------
+## 3. The trim relies on single noiseless decisions
 Held for the plan: each bisection step decided from one conversion, which is exact in ngspice but
 not on a tester with 0.25 LSB rms of comparator noise.
 
