@@ -72,12 +72,17 @@ def figures(levels: list[M.Level], vref: float) -> list[str]:
     return lines
 
 
-def main() -> int:
+def run_levels() -> tuple[list[M.Level], float]:
+    """The levels that a deck wrote in signoff's run folder, at its corner; and VREF."""
     run = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    return levels_from_rows(read_rows(os.path.join(run, "levels.txt")), vdd, vref), vref
+
+
+def main() -> int:
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
-        levels = levels_from_rows(read_rows(os.path.join(run, "levels.txt")), vdd, vref)
+        levels, vref = run_levels()
         print("\n".join(figures(levels, vref)))
     except (M.MeasurementError, KeyError, ValueError) as e:
         print(f"convert_post: {e}", file=sys.stderr)

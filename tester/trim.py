@@ -21,10 +21,9 @@ Conversion count (architecture plan, "Budgets", simulation): a transition costs 
 read the code at the start level and `bisections` more; with two transitions a CDAC, three CDACs
 and a verification of two, the default costs 3 x 2 x 5 + 2 x 2 x 4 = 46 conversions; 1 more for a
 verification whose transition falls in its bracket's edge cell, 5 for each bracket that has to
-move, and 8 or more when the measured step changes a word.
-A tester
-whose comparator makes noise sets `repeats` (second review of the plan, case 3): each decision of
-the bisection is then the majority of that many conversions.
+move, and 8 or more when the measured step changes a word. A tester whose comparator makes noise
+sets `repeats` (second review of the plan, case 3): each decision of the bisection is then the
+majority of that many conversions.
 """
 from __future__ import annotations
 

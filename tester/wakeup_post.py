@@ -12,15 +12,13 @@ a level too near a boundary to judge, an unsettled run, or a run whose last conv
 """
 from __future__ import annotations
 
-import os
 import sys
 
 from tester import measure as M
-from tester.convert_post import levels_from_rows, read_rows
+from tester.convert_post import run_levels
+from tester.spice import FRAME, TCLK, TF0
 
-TCLK = 31.25e-9
-TF0 = 12 * TCLK          # frame 0 starts here (benches/fixture.sp)
-TRST = 8.5 * TCLK        # RST_N's release
+TRST = 8.5 * TCLK        # RST_N's release (benches/fixture.sp)
 T_READY = 25.5 * TCLK    # READY's sample point within a frame, as the deck reads it
 TOL_LSB = 1
 
@@ -60,13 +58,10 @@ def wakeup(levels: list[M.Level], vref: float) -> tuple[int, dict[float, int]]:
 
 
 def main() -> int:
-    run = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
-        levels = levels_from_rows(read_rows(os.path.join(run, "levels.txt")), vdd, vref)
+        levels, vref = run_levels()
         frame, _ = wakeup(levels, vref)
-        t = TF0 + frame * 1e-6 + T_READY
+        t = TF0 + frame * FRAME + T_READY
         print(f"wakeup_frame = {frame}")
         print(f"wakeup_us = {t * 1e6:.3f}")
         print(f"wakeup_from_reset_us = {(t - TRST) * 1e6:.3f}")

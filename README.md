@@ -61,8 +61,10 @@ controller timing").
 Every figure is a schematic run (transistors with estimated wire loads, kit models through
 `signoff`) unless it says "extracted"; no figure comes from a model yet. Runs are named by their
 command; "this change" is the tree of the commit that holds this text, and each of its runs was
-made with `signoff sim` on that tree while other runs shared the machine. The CI run of this
-change reruns every row of signoff/gelrange.toml.
+made with `signoff sim` on that tree while other runs shared the machine. `.ci/run` on a clean
+clone of commit b3230ae (the same circuits and benches) gave the same function, peak and power
+figures to every printed digit; it took 58 minutes on 8 cores (the array's sign-off 7, the
+converter's rows 34, its two faults 17).
 
 | row (specification) | limit | figure | run |
 |---|---|---|---|
@@ -152,7 +154,8 @@ by about half against the lightly loaded figure above; wall times in brackets:
 | peak (three parts side by side) | 16 + 1, 17 + 2 and 4 + 1 | ~20 a part, ~55 in all (~29 wall) | the same | the same | |
 | power | 10 + 1 | ~15 (24 wall) | - | - |
 | wakeup | 16 + 1 | ~18 (25 wall) | ~18 (25 wall) | ~18 (25 wall) | |
-| trim (records/long.toml), nominal devices | 46 + 3, three processes | 59 (36 wall) | - | - |
+| trim (records/long.toml), nominal devices, with the tried range comparator (idle in conventional mode) | 46 + 3, three processes | 59 (36 wall) | - | - |
+| refresh_lo, _mid, _hi (one process each) | 12 + 3 | ~15 each (20 to 24 wall; estimated from `ps` 13 minutes into the runs) | - | - |
 | cdac_array's sign-off (`signoff run -j 3`): 15 runs of the array's bench, DRC, LVS | - | 60 for all corners and samples (38 wall) | | |
 | ctrl_flow | - | 4 (2.5 wall on 8 cores) | - | - |
 
@@ -161,7 +164,7 @@ are of this change's circuit. The pipe-mode processes of the tester (trim, stair
 MB a conversion (1.97 GB at the end of the trim's 18-conversion processes), which with the CPU
 keeps trim and staircase out of CI: with them CI would take an estimated ~100 minutes.
 
-CI: the last CI run before this change (commit 92339dc) took 68 minutes on 8 cores, signoff's rows 40 and the two faults 28; this change adds the array's sign-off and lowers the cost of the converter's benches. Its own CI time is not known when this is written; the plan aims at 30 minutes
+CI: 58 minutes on 8 cores for commit b3230ae (`.ci/run`, clean clone, empty HOME, nothing else running): the array's sign-off 7, the converter's rows 34 (convert and peak at three corners, power, the flow), its two faults 17 (the circuit fault reruns convert at tt alone); 68 before this change (commit 92339dc). The plan aims at 30 minutes: the converter's transistor benches alone take about half an hour on 8 cores at ~40 CPU-s a conversion
 
 ## Repository
 

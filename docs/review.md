@@ -30,7 +30,7 @@ has been done about each so far; those not yet worked on say so.
 |---|---|---|---|
 | R12 | the references start from 0 with tau ~4 us; the peak and power windows lay in that start-up | the benches of steady-state figures start from settled references (benches/fixture.sp, settled = 1); the wakeup bench (benches/wakeup.sp, tester/wakeup_post.py): from a 50 ns supply ramp and the reset's release, RPS mode, four DC levels 35 mV either side of both boundaries in turn, prints the READY time of the first conversion from which on every code lies within 1 LSB of its level's last code and every flag is right | closed: the VCM tap now feeds only the VCM buffer and keeps 3.6 pF, so the references start in 10 to 15 us (bench vcmbuf: 12.0 / 14.6 / 10.0 us to within 1 mV at tt / ss_cold / ff_hot, 32 / 38 / 27 us before); wake-up 8.2 / 9.2 / 5.2 us at tt / ss_cold / ff_hot from the supply ramp (conversions 7 / 8 / 4; before them flags of the levels 35 mV from a boundary are wrong while R1 and R2 settle) (`signoff sim signoff/gelrange.toml wakeup --corner C`, schematic, this change). Power-up from a ramp stays in convert |
 | R13 | the peak bench's phase steps charged the input pins (761 uA) inside the window | peak bench in three parts: a continuous sine (peak_rps.sp), phase moves of at most half a turn over 20 cycles while no CDAC tracks (peak_bnd.sp), conventional (peak_cs.sp) | closed: `ratio` 2.86 / 2.97 / 2.65 at tt / ss_cold / ff_hot (`signoff sim signoff/gelrange.toml peak --corner C` at tt, ss_cold and ff_hot on the commit that holds this row, schematic); the largest RPS current is drawn by the RPS part's frame 16 (frame 4 of the boundary part at ff_hot). Of the four choices 5 mV before a crossing, the two on rising |Vd| went to the CDAC being entered at every corner (the sine crosses the boundary about 1.5 ns after rise c0, within the range comparators' decision time); the two on falling |Vd| went to CDAC2 at tt and ss_cold and to the CDAC being left at ff_hot |
-| R14 | the trim assumes 0.5 LSB a unit, the array gives 0.54 | tester tests with a stand-in whose unit is 1.08/1024 (0.54 LSB), errors of +/-6 LSB, unequal steps in both orders, a trim that moves nothing | closed: the procedure measures each trimmed CDAC's step from the gain at its new word (over at least 3 units), solves the words again with it and verifies again if they change; a verification bracket that misses moves (tester/trim.py). The new tests fail 5 of 12 on the previous procedure and pass on this one (`python3 -m pytest tester`, run here both ways). On transistors the trim bench at tt with nominal devices ran its 46 conversions and left 0 LSB (the three CDACs alike); not yet run at the row's condition on this change (signoff/pending, gain_mismatch) |
+| R14 | the trim assumes 0.5 LSB a unit, the array gives 0.54 | tester tests with a stand-in whose unit is 1.08/1024 (0.54 LSB), errors of +/-6 LSB, unequal steps in both orders, a trim that moves nothing | closed: the procedure measures each trimmed CDAC's step from the gain at its new word (over at least 3 units), solves the words again with it and verifies again if they change; a verification bracket that misses moves (tester/trim.py). The new tests fail 5 of 12 on the previous procedure and pass on this one (`python3 -m pytest tester`, run here both ways). On transistors the trim bench at tt with nominal devices ran its 46 conversions and left 0 LSB (the three CDACs alike; run with the range comparator that was tried and taken out, which plays no part in conventional mode); not yet run at the row's condition on this change (signoff/pending, gain_mismatch) |
 | R15 | a trim change without a preset moved an idle CDAC's preset by up to ~17 mV | the interface states the words are static in RPS mode (changed in conventional mode or across a reset); the peak decks hold their words from the start; the production trim changes them in conventional mode only | closed for the benches by the interface rule ("Gelrange: block interfaces and controller timing", trim); no controller change |
 | R16 | the block benches are in no configuration | `signoff sim signoff/gelrange.toml BENCH --corner C` for bootstrap, cdac, cdac_sample, sarcmp, sarcmp_noise, rngcmp, topsw, ladder and vcmbuf; `make blocks CORNER=C` runs them all | closed: each is a [[bench]] of signoff/gelrange.toml (no row uses them, so `signoff run` leaves them out). Run on this change: ladder, vcmbuf and rngcmp at tt, ss_cold and ff_hot, cdac and cdac_sample at tt; bootstrap, sarcmp, sarcmp_noise and topsw, whose cells did not change, were not rerun |
 | R17 | ~65 CPU-s per simulated us, three quarters in the kit buffers | a 5.4 us copy of the convert deck (flush and four conversions, tt) before and after, side by side; the convert bench's figures | partly: one ctldrv stage (an inverter with buf_1's output devices) a switching line, fed the complement by the controller's digital model; pins, trim words and comparator outputs without a stage. 582 CPU-s before, 245 after (ngspice rusage: 40,573 iterations, 9,812 accepted points, 76 % device loading, 28 s expanding subcircuits), the same codes but one (Vd = 0: 512 before, 511 after); function 0.842 / 0.502 / 1.779 LSB at tt / ss_cold / ff_hot with the new interface alone, as before it (`signoff sim signoff/gelrange.toml convert --corner C`, schematic). ~39 CPU-s of transient a conversion under that load, not the 20 aimed at (signoff/pending, key sim_cost) |
