@@ -4,9 +4,10 @@
 #   make netlists type out the generated netlists again from their scripts
 #   make test     what CI runs: the tester's and the logic's tests, then `signoff run` whole on
 #                 each configuration in signoff/, then the list of what is still open
-#   make trim, make staircase   the benches too long for CI (records/long.toml): trim at the
-#                 row's condition (ss_cold, 3 mismatch samples), staircase at CORNER (default tt)
+#   make trim, make staircase   one row's bench alone: trim at the row's condition (ss_cold,
+#                 3 mismatch samples), staircase at CORNER (default tt)
 #   make blocks CORNER=C   every leaf cell's own bench at one corner (default tt)
+#   make crossings  each block's shortest bench at the six crossings of records/crossings.toml
 #   make wakeup   the converter's wake-up time at every corner (no row; design review R12)
 #   make refresh  input current after a flush and a refresh at three common modes (R18), tt
 SHELL := /bin/bash
@@ -14,7 +15,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build rtl netlists sim test pytest signoff pending trim staircase blocks wakeup refresh clean layout
+.PHONY: all build rtl netlists sim test pytest signoff pending trim staircase blocks crossings wakeup refresh clean layout
 all: build sim
 
 build: rtl
@@ -38,24 +39,34 @@ pytest:
 	$(MAKE) -C rtl test
 
 # each configuration whole; only a last line of SIGNOFF PASS is signed off. The drawn array's
-# configuration reads build/layout, so the layout is drawn first
+# configuration reads build/layout, so the layout is drawn first. signoff counts a command bench
+# as one core, but trim and staircase run three or four ngspice each (about 1 GB apiece, most of
+# it the kit's model cards): gelrange runs four benches at once, at most ~15 ngspice in 23 GB
+JOBS := gelrange=4
 signoff: layout
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; for c in $(CONFIGS); do n=$$(basename $$c .toml); j=""; \
+	  for p in $(JOBS); do [ "$${p%%=*}" = "$$n" ] && j="-j $${p#*=}"; done; \
+	  echo "== signoff run $$j $$c"; signoff run $$j $$c; done
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
 trim: build
-	signoff sim records/long.toml trim -j 1 --corner ss_cold --samples 3
+	signoff sim signoff/gelrange.toml trim -j 1 --corner ss_cold --samples 3
 
 staircase: build
-	signoff sim records/long.toml staircase --corner $(CORNER)
+	signoff sim signoff/gelrange.toml staircase --corner $(CORNER)
 
 CORNER ?= tt
 BLOCKS := bootstrap cdac cdac_sample sarcmp sarcmp_noise rngcmp topsw ladder vcmbuf
 blocks:
 	signoff sim signoff/gelrange.toml $(BLOCKS) --corner $(CORNER)
+
+CROSSINGS := x_ss_cold_rc_high,x_ff_lowv_hot,x_ss_cold_rc_low,x_ff_hot_rc_high,x_tt_rc_high,x_tt_rc_low
+crossings:
+	signoff sim records/crossings.toml bootstrap cdac sarcmp sarcmp_noise rngcmp topsw ladder vcmbuf \
+	  --corner $(CROSSINGS) -j 2
 
 wakeup: build
 	signoff sim signoff/gelrange.toml wakeup --corner tt,ss_cold,ff_hot

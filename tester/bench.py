@@ -5,8 +5,9 @@ its models and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), print their figures as
 and exit 1 when a simulation or a measurement fails.
 
 trim (architecture plan, "Benches", trim): the production-trim procedure (tester/trim.py) on the
-transistors, one conventional-mode process per CDAC side by side; prints each gain error before
-and after, the words, and mismatch_lsb (the gain_mismatch row).
+transistors, one conventional-mode process per CDAC side by side (30 conversions when no word
+moves, 46 when both do); prints each gain error before and after, the words, and mismatch_lsb
+(the gain_mismatch row).
 staircase: the same trim (its figures printed as well), then 32 DC levels in RPS mode with those
 words, in four processes of eight levels each (each from reset); prints inl_lsb (largest distance
 of a code from the endpoint line) and each code.

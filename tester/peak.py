@@ -13,27 +13,19 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
+
+from tester.spice import ERROR, SimulationError, run_decks
 
 PARTS = {"cs": ["cs_peak_ua"],
          "rps": ["rps_peak_ua", "first_rps_ua", "preset_err_mv"],
          "bnd": ["boundary_ua", "boundary_preset_err_mv"]}
 FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)\s*$")
 FRAME = re.compile(r"^frame_ua_(\d+)$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|timestep too small", re.I)
 
 
 class PeakError(RuntimeError):
     pass
-
-
-def deck(text: str, root: str, header: str, netlist: str) -> str:
-    """The plain deck made runnable on its own: models and cells first, absolute includes."""
-    title, body = text.split("\n", 1)
-    body = body.replace("$ROOT", root)
-    body = re.sub(r"(?m)^\.include\s+(?!/)(\S+)", lambda m: f".include {root}/{m[1]}", body)
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
 def figures(log: str, names: list[str], part: str = "") -> dict[str, float]:
@@ -67,33 +59,16 @@ def main() -> int:
         root = os.getcwd()
         run = os.environ.get("SIGNOFF_DIR") or root
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        procs = {}
-        for part in PARTS:
-            folder = os.path.join(run, f"peak_{part}")
-            os.makedirs(folder, exist_ok=True)
-            with open(os.path.join(root, "benches", f"peak_{part}.sp")) as f:
-                text = deck(f.read(), root, header, netlist)
-            path = os.path.join(folder, "deck.sp")
-            with open(path, "w") as f:
-                f.write(text)
-            log = open(os.path.join(folder, "ngspice.log"), "w")
-            procs[part] = (subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                            stderr=subprocess.STDOUT), log)
         out: dict[str, float] = {}
-        for part, (proc, log) in procs.items():
-            code = proc.wait()
-            log.close()
-            with open(log.name) as f:
-                text = f.read()
-            if code != 0:
-                raise PeakError(f"ngspice {part} exited {code}; see {log.name}")
-            out.update(figures(text, PARTS[part], part))
+        done = run_decks([f"peak_{part}" for part in PARTS], run, root, header, netlist)
+        for part in PARTS:
+            out.update(figures(done[f"peak_{part}"][1], PARTS[part], part))
         value = ratio(out)
         for name, v in out.items():
             print(f"{name} = {v:.6g}")
         print(f"ratio = {value:.4f}")
         return 0
-    except (PeakError, KeyError, OSError, ValueError) as e:
+    except (PeakError, SimulationError, KeyError, OSError, ValueError) as e:
         print(f"tester.peak: {e}", file=sys.stderr)
         return 1
 

@@ -13,6 +13,7 @@ after the frame's sample and 200 ns before the next range choice.
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 import threading
 from typing import Optional
@@ -23,10 +24,55 @@ TCLK = 31.25e-9
 TF0 = 12 * TCLK
 FRAME = 1e-6
 MARK = "@@gel"
+# ngspice's interactive `save` matches node names in lower case only
+SAVE = "save v(ready) v(sl1) v(sl2) " + " ".join(f"v(code{i})" for i in range(10))
+
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|timestep too small", re.I)
 
 
 class SimulationError(RuntimeError):
     """ngspice stopped, or printed something that the tester cannot read."""
+
+
+def plain_deck(text: str, root: str, header: str, netlist: str) -> str:
+    """A bench deck made runnable on its own: models and cells first, absolute includes."""
+    title, body = text.split("\n", 1)
+    body = body.replace("$ROOT", root)
+    body = re.sub(r"(?m)^\.include\s+(?!/)(\S+)", lambda m: f".include {root}/{m[1]}", body)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def run_decks(names: list[str], run: str, root: str, header: str, netlist: str) -> dict[str, tuple[str, str]]:
+    """Run benches/NAME.sp for each name side by side in batch mode, each in run/NAME, and
+    return {name: (folder, log)}. A deck that exits non-zero or prints an error fails them all."""
+    procs = {}
+    for name in names:
+        folder = os.path.join(run, name)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(root, "benches", f"{name}.sp")) as f:
+            text = plain_deck(f.read(), root, header, netlist)
+        path = os.path.join(folder, "deck.sp")
+        with open(path, "w") as f:
+            f.write(text)
+        log = open(os.path.join(folder, "ngspice.log"), "w")
+        procs[name] = (subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                        stderr=subprocess.STDOUT), log, folder)
+    out, failed = {}, []
+    for name, (proc, log, folder) in procs.items():
+        code = proc.wait()
+        log.close()
+        with open(log.name) as f:
+            text = f.read()
+        bad = [line for line in text.splitlines() if ERROR.search(line)]
+        if code != 0:
+            failed.append(f"ngspice {name} exited {code}; see {log.name}")
+        elif bad:
+            failed.append(f"ngspice {name}: {bad[0].strip()}")
+        out[name] = (folder, text)
+    if failed:
+        raise SimulationError("; ".join(failed))
+    return out
 
 
 def deck_text(root: str, header: str, netlist: str, mode, trim1: int, trim3: int,
@@ -89,7 +135,6 @@ class SpiceConverter:
         self.lock = threading.Lock()
         self.count = 0
         self._send("set num_threads=1")
-        self._send("save v(READY) v(SL1) v(SL2) " + " ".join(f"v(CODE{i})" for i in range(10)))
         self.started = False
 
     # -- the pipe ------------------------------------------------------------------------------
@@ -117,7 +162,11 @@ class SpiceConverter:
         raise SimulationError(f"ngspice ended before answering {cmd!r}; see {self.log.name}")
 
     def _run_to(self, t: float) -> None:
+        # `delete all` clears the save list as well as the stops (ngspice keeps both in one
+        # list), so the save goes after it: without it every node is kept, ~30 kB a time point
+        # (2,000 points a simulated us)
         self._ask("delete all")
+        self._ask(SAVE)
         self._ask(f"stop when time > {t:.12g}")
         self._ask("resume" if self.started else "tran 1n 1 0 5n")
         self.started = True

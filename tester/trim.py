@@ -17,13 +17,17 @@ by fewer than STEP_MIN_UNITS keeps the nominal step: the gain's reading error (~
 swamp a step read over one or two units, and a step off by 10 % costs such a word under 0.1 LSB.
 A measured step outside STEP_RANGE means a trim that does not work as built, and fails.
 
-Conversion count (architecture plan, "Budgets", simulation): a transition costs one conversion to
-read the code at the start level and `bisections` more; with two transitions a CDAC, three CDACs
-and a verification of two, the default costs 3 x 2 x 5 + 2 x 2 x 4 = 46 conversions; 1 more for a
-verification whose transition falls in its bracket's edge cell, 5 for each bracket that has to
-move, and 8 or more when the measured step changes a word. A tester whose comparator makes noise
-sets `repeats` (second review of the plan, case 3): each decision of the bisection is then the
-majority of that many conversions.
+Conversion count (architecture plan, "Budgets", simulation): a transition costs one conversion
+to read the code at the start level and `bisections` more (4 by default: a sixteenth of 1.25 LSB,
+which reads a gain to within ~0.05 LSB at full scale against a trim step of ~0.5 LSB; with 3, the
+bracket's last cell starts 0.06 LSB above a code's width, and the tester's test with a noisy
+comparator ended there in a TrimError); with two transitions a CDAC and three CDACs that is
+3 x 2 x 5 = 30 conversions. A CDAC whose word stays at WORD_MID keeps the gain measured there, so
+only a CDAC whose word moved is verified, 2 x 4 conversions each: 30 to 46 in all; 1 more for a
+verification whose transition falls in its bracket's edge cell, 4 for each bracket that has to
+move, and 8 or 16 more when the measured step changes a word. A tester whose comparator makes
+noise sets `repeats` (second review of the plan, case 3): each decision of the bisection is then
+the majority of that many conversions.
 """
 from __future__ import annotations
 
@@ -234,6 +238,7 @@ def trim(conv: Converter, v_end: float | None = None, bisections: int = 4,
     first = (w1, w3)
     count = sum(g.low.conversions + g.high.conversions for g in gains.values())
     steps = {1: STEP_LSB, 3: STEP_LSB}
+    read_at = {1: WORD_MID, 3: WORD_MID}    # the word each CDAC's gain in `gains` was read at
 
     def verify(kw):
         k, w = kw
@@ -246,13 +251,20 @@ def trim(conv: Converter, v_end: float | None = None, bisections: int = 4,
         return k, Gain(t[0], t[1])
 
     def write_and_verify(words):
+        """Write the words; measure again each CDAC whose word is not the one its gain was read
+        at (a CDAC still at WORD_MID keeps the gain measured there, conversions and all)."""
         nonlocal count
         conv.set_trim(*words)
         after = {2: 0.0}
-        for k, new in _each(parallel, verify, ((1, words[0]), (3, words[1]))):
+        moved = [(k, w) for k, w in ((1, words[0]), (3, words[1])) if w != read_at[k]]
+        for k, w in ((1, words[0]), (3, words[1])):
+            if w == read_at[k]:
+                after[k] = error_lsb(gains[k].codes_per_volt, g2, vref)
+        for k, new in (_each(parallel, verify, moved) if moved else []):
             count += new.low.conversions + new.high.conversions
             after[k] = error_lsb(new.codes_per_volt, g2, vref)
             gains[k] = new
+            read_at[k] = dict(moved)[k]
         return after
 
     after = write_and_verify((w1, w3))

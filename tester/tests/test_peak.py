@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from tester import peak as P
+from tester import spice as S
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
@@ -21,7 +22,7 @@ def test_figures_are_read_and_errors_fail():
 
 
 def test_deck_gets_models_cells_and_paths():
-    d = P.deck("title\n.include benches/fixture.sp\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\n",
+    d = S.plain_deck("title\n.include benches/fixture.sp\n.model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\n",
                "/proj", "/h.spice", "/c.spice")
     lines = d.splitlines()
     assert lines[:3] == ["title", ".include /h.spice", ".include /c.spice"]

@@ -107,6 +107,7 @@ def test_step_unlike_the_nominal_is_measured_and_used():
     assert _true_worst(conv) <= 0.2
     assert _worst_after(r) == pytest.approx(_true_worst(conv), abs=0.1)
     # 46, the edge and move decisions of the first verification, then 8 + more for the second
+    # (both words move, so both CDACs are verified each time)
     assert conv.count == r.conversions
     assert 54 <= r.conversions <= 70
 
@@ -127,7 +128,19 @@ def test_small_word_change_keeps_the_nominal_step():
     r = T.trim(conv)
     assert abs(r.trim1 - 16) < T.STEP_MIN_UNITS
     assert r.steps[1] == T.STEP_LSB
-    assert conv.count == r.conversions == 46
+    # 30 to read the three gains, 8 to verify CDAC1; CDAC3 stays at 16 and keeps its reading
+    assert conv.count == r.conversions == 38
+    assert r.after[3] == r.before[3]
+
+
+def test_equal_gains_cost_thirty_conversions():
+    # nominal devices: no word moves, nothing is verified again
+    conv = StandIn((0.97, 0.97, 0.97), offsets=(0.3, -0.1, 0.2))
+    r = T.trim(conv)
+    assert (r.trim1, r.trim3) == (16, 16)
+    assert conv.count == r.conversions == 30
+    assert r.after == {1: r.before[1], 2: 0.0, 3: r.before[3]}
+    assert r.mismatch_lsb <= 0.1
 
 
 def test_a_trim_that_does_not_move_the_gain_fails():

@@ -1,0 +1,71 @@
+Gelrange convert, part 2 of 3: RPS levels, references settled
+* The convert bench's second part (benches/convert_up.sp has the whole bench's description).
+* Its references start settled (settled = 1), as after a long reset: the power-up is part 1's.
+* Frame 0 is the flush; frames 1..6 convert -0.412 V (12 mV beyond a boundary, flags not judged),
+* the levels 35 mV about both boundaries (flags judged: second review of the plan, case 2) and
+* +VREF (the code margin, R3), in RPS mode. Its frames are the convert bench's 9..14.
+.param settled=1
+.include benches/fixture.sp
+.include netlist/gelrange.sp
+.model gelrange_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gelrange_ctrl.vvp"]
+
+* differential input, volts, level n held from c10 of frame n-1 (2 ns edges)
+.param L9=-0.412 L10=0.435 L11=0.365 L12=-0.365 L13=-0.435 L14=1.2
+.param tc10={tf0+10*tclk}
+vdiff vd 0 pwl(0 {L9}
++ {tc10+1u} {L9} {tc10+1u+2n} {L10}   {tc10+2u} {L10} {tc10+2u+2n} {L11}
++ {tc10+3u} {L11} {tc10+3u+2n} {L12}  {tc10+4u} {L12} {tc10+4u+2n} {L13}
++ {tc10+5u} {L13} {tc10+5u+2n} {L14})
+* the driver: common mode VREF/2, each side half the difference
+bvinp vinp_src 0 v = {vref/2} + v(vd)/2
+bvinn vinn_src 0 v = {vref/2} - v(vd)/2
+
+vrps RPS_EN 0 {vdd}
+vsel1 SEL1 0 0
+vsel2 SEL2 0 0
+* trim words at mid-range (16): the convert bench judges the converter untrimmed
+vt14 TRIM1_4 0 {vdd}
+vt13 TRIM1_3 0 0
+vt12 TRIM1_2 0 0
+vt11 TRIM1_1 0 0
+vt10 TRIM1_0 0 0
+vt34 TRIM3_4 0 {vdd}
+vt33 TRIM3_3 0 0
+vt32 TRIM3_2 0 0
+vt31 TRIM3_1 0 0
+vt30 TRIM3_0 0 0
+
+.control
+set num_threads=1
+save v(vd) v(RPS_EN) v(SEL1) v(SEL2) v(READY) v(SL1) v(SL2) v(CODE0) v(CODE1) v(CODE2)
++ v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(CODE8) v(CODE9)
+tran 1n 7.3u 0 5n
+let tclk = 31.25n
+let tf0 = 12*tclk
+echo "# frame vd rps sel1 sel2 ready sl1 sl2 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9" > levels.txt
+* each row carries the convert bench's frame number: this deck's frame + 8
+foreach k 1 2 3 4 5 6
+  let ts = tf0 + $k*1u + 3.5*tclk + 1n
+  let tr = tf0 + $k*1u + 25.5*tclk + 1n
+  let n = $k + 8
+  meas tran q_vd find v(vd) at=$&ts
+  meas tran q_rps find v(RPS_EN) at=$&ts
+  meas tran q_s1 find v(SEL1) at=$&ts
+  meas tran q_s2 find v(SEL2) at=$&ts
+  meas tran q_rdy find v(READY) at=$&tr
+  meas tran q_sl1 find v(SL1) at=$&tr
+  meas tran q_sl2 find v(SL2) at=$&tr
+  meas tran q_b0 find v(CODE0) at=$&tr
+  meas tran q_b1 find v(CODE1) at=$&tr
+  meas tran q_b2 find v(CODE2) at=$&tr
+  meas tran q_b3 find v(CODE3) at=$&tr
+  meas tran q_b4 find v(CODE4) at=$&tr
+  meas tran q_b5 find v(CODE5) at=$&tr
+  meas tran q_b6 find v(CODE6) at=$&tr
+  meas tran q_b7 find v(CODE7) at=$&tr
+  meas tran q_b8 find v(CODE8) at=$&tr
+  meas tran q_b9 find v(CODE9) at=$&tr
+  echo "$&n $&q_vd $&q_rps $&q_s1 $&q_s2 $&q_rdy $&q_sl1 $&q_sl2 $&q_b0 $&q_b1 $&q_b2 $&q_b3 $&q_b4 $&q_b5 $&q_b6 $&q_b7 $&q_b8 $&q_b9" >> levels.txt
+end
+.endc
+.end

@@ -13,10 +13,12 @@ the range flags SL1/SL2.
 
 This is the first cut with the repairs of its review (design review R12 to R19, docs/review.md):
 every block is a transistor circuit of the kit and the whole converter runs in ngspice with its
-synthesised controller, at schematic level with estimated wire loads. One block is drawn: the CDAC
-array (layout/cdac_array.py), DRC and LVS clean, its matching judged on its extracted netlist in
-its own sign-off (signoff/cdac_array.toml); the converter's rows still simulate its schematic. The
-real-number model does not exist yet; signoff/pending lists everything open.
+synthesised controller, at schematic level with estimated wire loads; every transistor row of the
+specification (function, peak_ratio, analog_power, staircase_inl, gain_mismatch) is judged by
+`signoff run` in CI at its corners. One block is drawn: the CDAC array (layout/cdac_array.py), DRC
+and LVS clean, its matching judged on its extracted netlist in its own sign-off
+(signoff/cdac_array.toml); the converter's rows still simulate its schematic. The real-number
+model does not exist yet; signoff/pending lists everything open.
 
 ## Block diagram
 
@@ -61,20 +63,19 @@ controller timing").
 Every figure is a schematic run (transistors with estimated wire loads, kit models through
 `signoff`) unless it says "extracted"; no figure comes from a model yet. Runs are named by their
 command; "this change" is the tree of the commit that holds this text, and each of its runs was
-made with `signoff sim` on that tree while other runs shared the machine. `.ci/run` on a clean
-clone of commit b3230ae (the same circuits and benches) gave the same function, peak and power
-figures to every printed digit; it took 58 minutes on 8 cores (the array's sign-off 7, the
-converter's rows 34, its two faults 17).
+made with `signoff sim` on that tree while other runs shared the machine. The function, peak and
+power figures are those that `.ci/run` gave on a clean clone of commit b3230ae (the same circuits);
+CI's time: "Simulation cost" below.
 
 | row (specification) | limit | figure | run |
 |---|---|---|---|
 | function_tt: largest code error, DC levels from power-up, tt | <= 3 LSB | 0.842 LSB | `signoff sim signoff/gelrange.toml convert --corner tt`, this change |
-| function: the same at every corner | <= 3 LSB | 0.842 / 0.502 / 1.779 LSB (tt / ss_cold / ff_hot); code margin at Vd = +/-VREF 17 / 18 / 15 codes (R3); every flag of the levels 35 mV either side of both boundaries right | `signoff sim signoff/gelrange.toml convert --corner C`, this change |
+| function: the same at every corner | <= 3 LSB | 0.842 / 0.502 / 1.779 LSB (tt / ss_cold / ff_hot); code margin at Vd = +/-VREF 17 / 18 / 16 codes (R3); every flag of the levels 35 mV either side of both boundaries right | `signoff sim signoff/gelrange.toml convert --corner C`, this change (the bench in three parts side by side: the first from power-up, the others from reset with settled references; one deck before, with the same codes except +VREF at ff_hot, 1007 now and 1008 then) |
 | peak_ratio: peak input current, conventional / RPS | >= 2.0 (stretch 2.4) | 2.84 / 2.95 / 2.77 (tt / ss_cold / ff_hot), stretch met too: conventional 390 / 380 / 381 uA, RPS 137 / 129 / 138 uA (the larger of the RPS part, 16 conversions of a continuous sine, and the boundary part, 4 choices 5 mV before a crossing: 114 / 109 / 113 uA), references settled; presets within 1.9 / 1.2 / 8.1 mV of their targets before every RPS choice | `signoff sim signoff/gelrange.toml peak --corner C`, this change |
 | analog_power: VDDA and VREF at 1.8 V, 27 C, 1 MS/s | <= 50 uW | 28.7 uW (VDDA 18.1, of it the VCM buffer's 13.6 by its own bench; VREF 10.6; VDDD 0.8 apart), references settled | `signoff sim signoff/gelrange.toml power --corner tt`, this change |
 | weight_dnl (signoff/cdac_array.toml): the drawn array alone, 5 mismatch samples | <= 0.9 LSB | 0.306..0.397 / 0.252..0.352 / 0.382..0.466 LSB at tt / ss_cold / ff_hot, extracted (C only); the schematic array gives 0.008 without mismatch | `signoff run -j 3 signoff/cdac_array.toml`, this change: SIGNOFF PASS |
-| gain_mismatch: after trim, ss_cold, 3 mismatch samples | <= 0.5 LSB | 0.049 / - / 0.041 LSB for samples 1 / 2 / 3 (sample 2's run was killed for memory); not rerun on this change | `signoff sim records/long.toml trim -j 1 --corner ss_cold --samples 3`, commit 11c5f49; not in CI, so pending |
-| staircase_inl: 32 levels after trim | <= 2 LSB | 0.71 / 0.87 LSB at tt / ss_cold (nominal devices); ff_hot: not run since the first cut (1.32 LSB, cells of commit cf5f518); not rerun on this change | `signoff sim records/long.toml staircase --corner C`, commit 11c5f49; not in CI, so pending |
+| gain_mismatch: after trim, ss_cold, 3 mismatch samples | <= 0.5 LSB | 0.041 / 0 / 0.053 LSB for samples 1 / 2 / 3: untrimmed, the three CDACs' gains lie within 0.053 LSB at full scale, so the trim keeps both words at 16 (30 conversions a sample) | `signoff sim signoff/gelrange.toml trim --corner ss_cold --samples 3 -j 3`, this change |
+| staircase_inl: 32 levels after trim | <= 2 LSB | 0.645 / 0.839 / 1.161 LSB at tt / ss_cold / ff_hot (nominal devices; the trim leaves both words at 16, gain errors 0 on its 1/16-LSB grid) | `signoff sim signoff/gelrange.toml staircase --corner tt,ss_cold,ff_hot -j 3`, this change |
 | dnl, sndr, model_agreement (model) | 0.9 LSB, 54 dB, 1 LSB | no model yet | pending |
 | ctrl_reset: unknown outputs after reset, Icarus, gate level | 0 | 0 | `signoff sim signoff/gelrange.toml ctrl_flow ctrl_reset`, the controller of commit 11c5f49 (unchanged since) |
 | ctrl_route / ctrl_setup / ctrl_hold: stock flow, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / +0.27 / +0.09 ns | same run |
@@ -95,7 +96,7 @@ Other figures of this change (schematic unless said; `signoff sim signoff/gelran
   50 mV from VREF/2 (bench rngcmp; design review R19, open: signoff/pending).
 - The converter's gain: +/-VREF converts to about 17 and 1006 at tt (code gain ~0.97 by design, the
   over-range margin of R3), so the codes 0..15 and 1008..1023 are not reached from inputs inside
-  +/-VREF at any corner (margins 17 / 18 / 15 codes).
+  +/-VREF at any corner (margins 17 / 18 / 16 codes).
 - The drawn array, extracted (bench cdac on it, signoff/cdac_array.toml): DRC (KLayout's kit deck
   and Magic) and netgen LVS clean; 31,381 um2; its own bench on it: top-plate node 1142..1150 / 1124..1131 / 1165..1175 Cu at tt / ss_cold / ff_hot (schematic 1056.6 / 1056.3 / 1056.9: 0.378 fF a unit of wiring on every bottom plate, a gain term), the MSB half settled to 0.1 % in 19.1..19.6 ns at ss_cold (schematic 15.1, budget 20; C-only extraction, so wire resistance would add), wiring 3,210 fF. The converter's rows still simulate the schematic array (signoff/pending, key layout).
 
@@ -118,8 +119,9 @@ the layout script. Only a last line of `SIGNOFF PASS` from `signoff run` is sign
     make test     # what CI runs: pytest, the controller's testbench, the array's layout, then
                   # `signoff run` whole on each configuration in signoff/, then signoff/pending
 
-`make trim` and `make staircase CORNER=C` run the two benches that do not fit CI's budget
-(records/long.toml); `make blocks CORNER=C` reruns every leaf cell's own bench; `make wakeup` the
+`make trim` and `make staircase CORNER=C` run those two rows' benches alone; `make blocks
+CORNER=C` reruns every leaf cell's own bench, `make crossings` each block's shortest bench at the
+six crossings of records/crossings.toml (docs/review.md, "Crossings"); `make wakeup` the
 wake-up time at every corner; `make refresh` the input current after a flush and a refresh at
 three input common modes; `make layout` draws the array; `make netlists` types the generated
 netlists out again.
@@ -144,33 +146,44 @@ time steps their edges force (about 1,800 accepted points a us). `.option bypass
 on the same deck and was not taken (a simulator setting is judged on whole benches, not tried
 here on them). signoff/pending, key sim_cost.
 
-Per bench and corner on this change, CPU-minutes of ngspice (from `ps` near each run's end),
-measured while 12 to 17 ngspice runs shared the eight cores, which raises CPU time a conversion
-by about half against the lightly loaded figure above; wall times in brackets:
+Per bench and corner, CPU-minutes of ngspice (from `ps` near each run's end, on the previous
+change's benches, measured while 12 to 17 ngspice runs shared the eight cores, which raises CPU
+time a conversion by about half against the lightly loaded figure above), and wall times of this
+change's runs, made while 18 to 25 ngspice runs shared the eight cores:
 
 | bench | conversions + flushes | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| convert | 18 + 4 | ~27 (49 wall) | ~27 (49 wall) | ~27 (48 wall) |
+| convert (three parts side by side, each from reset; one deck of 18 + 4 before, ~27 CPU-min and 49 wall) | 8 + 1, 6 + 1 and 4 + 4 | 11.5 wall | 11.5 wall | 9 wall |
 | peak (three parts side by side) | 16 + 1, 17 + 2 and 4 + 1 | ~20 a part, ~55 in all (~29 wall) | the same | the same | |
 | power | 10 + 1 | ~15 (24 wall) | - | - |
+| trim (one process a CDAC; 30 conversions when no word moves, at most 46 when both do) | 30 + 3 a sample | - | 39 wall for the three samples side by side | - |
+| staircase (the trim, then four processes of 8 levels each from reset) | 30 + 3, then 32 + 4 | 58 wall, the three corners side by side | the same | the same |
 | wakeup | 16 + 1 | ~18 (25 wall) | ~18 (25 wall) | ~18 (25 wall) | |
-| trim (records/long.toml), nominal devices, with the tried range comparator (idle in conventional mode) | 46 + 3, three processes | 59 (36 wall) | - | - |
 | refresh_lo, _mid, _hi (one process each) | 12 + 3 | ~15 each (20 to 24 wall; estimated from `ps` 13 minutes into the runs) | - | - |
-| cdac_array's sign-off (`signoff run -j 3`): 15 runs of the array's bench, DRC, LVS | - | 60 for all corners and samples (38 wall) | | |
+| cdac_array's sign-off (`signoff run -j 3`): 15 runs of the array's bench, DRC, LVS, the layout fault | - | 60 for all corners and samples (38 wall; 19 to 22 wall while ~20 other runs shared the machine) | | |
 | ctrl_flow | - | 4 (2.5 wall on 8 cores) | - | - |
 
-The convert figures are of the range comparator that was tried and taken out (notes); the others
-are of this change's circuit. The pipe-mode processes of the tester (trim, staircase) grow by ~70
-MB a conversion (1.97 GB at the end of the trim's 18-conversion processes), which with the CPU
-keeps trim and staircase out of CI: with them CI would take an estimated ~100 minutes.
+A tester process (ngspice in pipe mode) holds ~0.94 GB at tt and ~0.71 GB at ss_cold, most of it
+the kit's model cards; it grew by ~60 MB a conversion until this change (notes, design failures).
+signoff counts a command bench as one core whatever it starts, so `make test` runs the converter's
+configuration with `-j 4`: at most four benches at once, about 16 ngspice in 23 GB.
 
-CI: 58 minutes on 8 cores for commit b3230ae (`.ci/run`, clean clone, empty HOME, nothing else running): the array's sign-off 7, the converter's rows 34 (convert and peak at three corners, power, the flow), its two faults 17 (the circuit fault reruns convert at tt alone); 68 before this change (commit 92339dc). The plan aims at 30 minutes: the converter's transistor benches alone take about half an hour on 8 cores at ~40 CPU-s a conversion
+CI before this change: 58 minutes on 8 cores for commit b3230ae (`.ci/run`, clean clone, empty
+HOME, nothing else running): the array's sign-off 7, the converter's rows 34 (convert and peak at
+three corners, power, the flow), its two faults 17 (the circuit fault reran the one-deck convert
+at tt alone). This change adds the trim (3 samples) and the staircase (3 corners), about 280
+conversions to ~175, and splits convert into parts so that the circuit fault reruns 9.3 us of
+simulated time where it ran 22.5. The plan aims at 30 minutes: at ~40 CPU-s a conversion, ~455
+conversions take ~5 CPU-hours, about 38 minutes of eight cores fully used before any loading,
+flush or fault, so CI cannot fit 30 minutes with every transistor row in it. CI's time with them:
+not yet measured when this text was written.
 
 ## Repository
 
 cells/ leaf SPICE; netlist/ top level; layout/ the array's layout script and its plot; rtl/
 controller, synthesis, reset test; benches/ decks; tester/ the production-trim procedure, the
 measurements and the command benches, with tests; flow/ the controller through ORFS; signoff/ the
-sign-off configurations, the locked limits and the pending list; records/ the long benches;
+sign-off configurations, the locked limits and the pending list; records/ the crossings'
+configuration (block benches only, no sign-off);
 tests/ the controller's testbenches and the planted faults; docs/ interface, review table,
 datasheet, the second design review, layout plot; notes/ design failures.

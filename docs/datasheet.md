@@ -34,7 +34,7 @@ preset (interface document, "trim").
 | figure | value | bench |
 |---|---|---|
 | largest code error from the endpoint line, DC levels in both modes | 0.842 / 0.502 / 1.779 LSB | convert |
-| code margin at Vd = +/-VREF (codes left before 0 or 1023) | 17 / 18 / 15 | convert |
+| code margin at Vd = +/-VREF (codes left before 0 or 1023) | 17 / 18 / 16 | convert |
 | code gain (sampled over switched capacitance) at trim 16 | 0.974 / 0.972 / 0.977: +/-VREF converts to about 17 and 1006 at tt, so codes near 0 and 1023 are not reached from inputs inside +/-VREF (the over-range margin, design review R3) | cdac_sample, convert |
 | peak input current from the 1 kohm driver, conventional and RPS, full-scale sine at 15/32 fs, and their ratio | 390 / 380 / 381 uA and 137 / 129 / 138 uA: ratio 2.84 / 2.95 / 2.77 (specification >= 2.0, stretch 2.4) | peak |
 | input current after a flush or a refresh against a steady frame, DC input, input common mode VREF/2 - 50 mV / VREF/2 / VREF/2 + 50 mV, tt | +4.7 / -0.4 / +3.1 % (after a flush 88.2 / 63.6 / 95.6 uA, steady 84.2 / 64.1 / 92.7 uA) | refresh_lo, refresh_mid, refresh_hi |
@@ -55,9 +55,12 @@ threshold moves by about twice the offset (so a wrong range choice near a bounda
 current, never the code); the VCM buffer is characterised there, and the refresh benches run the
 whole converter there.
 
-Linearity and trim, outside CI (records/long.toml, commit 11c5f49, before the interface, VCM
-buffer and range comparator of this change): 32 DC levels after trim stay within 0.71 / 0.87 LSB
-of the endpoint line at tt / ss_cold with nominal devices (staircase); the gain mismatch after
-trim at ss_cold with mismatch is 0.049 and 0.041 LSB in two of the three fixed-seed samples (trim;
-the third run was killed for memory). Not characterised yet: the staircase at ff_hot since the
-first cut, DNL and SNDR (the model), the crossing corners. signoff/pending lists each.
+Linearity and trim (`signoff sim signoff/gelrange.toml staircase` and `trim`, this change, the
+benches that CI runs): 32 DC levels after trim stay within 0.645 / 0.839 / 1.161 LSB of the
+endpoint line at tt / ss_cold / ff_hot with nominal devices (staircase; limit 2 LSB); the gain
+mismatch after trim at ss_cold in three fixed-seed mismatch samples is 0.041 / 0 / 0.053 LSB
+(trim; limit 0.5 LSB): untrimmed the CDACs' gains already lie that close, and the trim keeps both
+words at 16. Block figures at six crossings of process, supply, temperature and passives beyond
+the three corners: the review table, "Crossings" (the ladder's VREF current, 2.07 uA, misses the
+plan's 2 uA at ss, 1.62 V, -40 C with res and cap low). Not characterised yet: DNL and SNDR (the
+model). signoff/pending lists each.

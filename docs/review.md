@@ -3,8 +3,9 @@
 The project's own record of the design reviews (Gelrange design review of the plan: findings R1 to
 R11 of the plan, revision 1 to 2, and R12 to R19 of the review of the first cut). Each finding names the bench case or test that shows
 whether it is closed, and its result with the run that made it. "Schematic" runs simulate the
-whole converter or a block as transistors with estimated wire loads; nothing here comes from an
-extracted layout or from the model, neither of which exists yet. The second round of review is
+whole converter or a block as transistors with estimated wire loads; "extracted" figures are
+the drawn CDAC array's alone (signoff/cdac_array.toml), which the converter's rows do not
+simulate yet, and nothing comes from the model, which does not exist yet. The second round of review is
 in the document "Gelrange design review: second round".
 
 | id | finding | case that shows it | result |
@@ -36,3 +37,64 @@ has been done about each so far; those not yet worked on say so.
 | R17 | ~65 CPU-s per simulated us, three quarters in the kit buffers | a 5.4 us copy of the convert deck (flush and four conversions, tt) before and after, side by side; the convert bench's figures | partly: one ctldrv stage (an inverter with buf_1's output devices) a switching line, fed the complement by the controller's digital model; pins, trim words and comparator outputs without a stage. 582 CPU-s before, 245 after (ngspice rusage: 40,573 iterations, 9,812 accepted points, 76 % device loading, 28 s expanding subcircuits), the same codes but one (Vd = 0: 512 before, 511 after); function 0.842 / 0.502 / 1.779 LSB at tt / ss_cold / ff_hot with the new interface alone, as before it (`signoff sim signoff/gelrange.toml convert --corner C`, schematic). ~39 CPU-s of transient a conversion under that load, not the 20 aimed at (signoff/pending, key sim_cost) |
 | R18 | the preset reference sags at flush and refresh and follows the input's common mode | bench vcmbuf (a 2.15 pC kick every 1 us at input common modes VREF/2 +/- 50 mV, loop gain and phase margin at every corner); peak bench's preset errors; the refresh benches (a DC input, frames after a flush and a refresh against steady ones, at VREF/2 - 50 mV, VREF/2, VREF/2 + 50 mV) | partly: VCM comes from a buffer (cells/vcmbuf.sp, 13.6 uW at tt, phase margin 69 / 76 / 64 degrees, error 10 ns before the next preset under 1.3 mV at every corner); the peak bench's preset errors fell to 1.9 / 1.2 / 8.1 mV at tt / ss_cold / ff_hot (from 4.5 / 3.1 / 11.3); the refresh benches at tt: the frame after the flush and the frame after a refresh draw at most 4.7 / -0.4 / +3.1 % over steady frames at VREF/2 - 50 mV / VREF/2 / VREF/2 + 50 mV (88.2 against 84.2 uA at the worst; `signoff sim signoff/gelrange.toml refresh_lo refresh_mid refresh_hi --corner tt`, schematic), within the 10 % asked for; VCM's lowest over those frames 12.8 / 5.6 / 0.3 mV below VREF/2; not run at ss_cold and ff_hot. At the end of a flush's preset the plates still sit 13..18 mV off at +/-50 mV of common mode (signoff/pending, key vcm_flush_recovery) |
 | R19 | the range threshold moves with the input's common mode | bench rngcmp: threshold by bisection at input common modes VREF/2 - 50 mV, VREF/2, VREF/2 + 50 mV at every corner (thr_cm_shift_mv) | open: the comparator moves 101.8 / 101.8 / 102.5 mV at tt / ss_cold / ff_hot (its INN and REFN devices sit below threshold, so it compares INP with REFP alone; `signoff sim signoff/gelrange.toml rngcmp --corner C`, schematic); at a boundary that would take the peak ratio to ~1.9 by estimate (not simulated: the peak bench runs at VREF/2). A switched-capacitor front end cut the move to 0.15 / 5.4 / 0.07 mV in its bench, but in the converter at ss_cold sent Vd = +1.14 V to CDAC2 (convert, frame 2) and was taken out again (notes, design failures; signoff/pending, key rngcmp_input_common_mode) |
+
+## Crossings
+
+Each block's shortest bench, run once at six crossings of process, supply, temperature and
+passives that the specification's ranges allow beyond its three corners, VREF 1.2 V at every one.
+The configuration records/crossings.toml includes the sign-off configuration and adds the six
+corners; it is no sign-off configuration, and no row is judged at them: the budgets below are those
+of "Gelrange architecture" (plan, revision 3: "Blocks and ports", and the controller's rngcmp budget
+in notes, design failures) and of the cell headers, compared here by reading. Every figure:
+`signoff sim records/crossings.toml BENCH --corner X -j 1`, schematic, cells and block benches as in
+commit 1240c05, at most two runs at once; the run column gives each bench's wall time a run (CPU
+time, user and system, 0.84 to 1.09 of it, from /usr/bin/time). Crossing 1 is the specification's
+ss_cold under its own name: its figures equal the cell headers' ss_cold figures in every block,
+which shows the added corners reach the benches as meant. In each cell the figures follow the
+order of the second column.
+
+| block | figures, budget | 1 x_ss_cold_rc_high: ss, 1.62 V, -40 C, res and cap high (equals ss_cold) | 2 x_ff_lowv_hot: ff, 1.62 V, 125 C, res and cap typical | 3 x_ss_cold_rc_low: ss, 1.62 V, -40 C, res and cap low | 4 x_ff_hot_rc_high: ff, 1.98 V, 125 C, res and cap high | 5 x_tt_rc_high: tt, 1.8 V, 27 C, res and cap high | 6 x_tt_rc_low: tt, 1.8 V, 27 C, res and cap low | run |
+|---|---|---|---|---|---|---|---|---|
+| bootstrap | Ron, largest over VIN 0..1.2 V (<= 500 ohm, stated at ss_cold) / turn-on, TRK to 90 % of the gate (<= 3 ns) / feedthrough of a 1.2 V VIN step in hold (<= 0.47 mV, 0.2 LSB) / largest oxide voltage, all devices g5v0d10v5 / lowest bottom plate Y (no forward-biased junction) / own draw from VIN at turn-on (no budget) | 425 ohm / 1.99 ns / 0.000 mV / 2.95 V / -0.17 V / 12.8 uA | 497 ohm, 3 ohm inside the budget: the worst Ron of any corner or crossing / 1.46 ns / 0.037 mV / 2.87 V / -0.11 V / 16.0 uA | 449 ohm / 2.03 ns / 0.000 mV / 2.93 V / -0.17 V / 12.2 uA | 342 ohm / 1.02 ns / 0.033 mV / 3.23 V / -0.14 V / 23.0 uA (three corners: at most 22.5) | 334 ohm / 1.25 ns / 0.001 mV / 3.08 V / -0.11 V / 19.0 uA | 344 ohm / 1.26 ns / 0.001 mV / 3.06 V / -0.10 V / 18.6 uA | bench bootstrap; 7.2..14.7 s |
+| cdac_array | a 256-Cu half's bottom plate to 0.1 % of VREF, rise / fall (<= 20 ns at ss_cold) / Cu; top-plate node in the conversion state (no budget) / largest bit weight's distance from binary (header: within 0.02 Cu) / DNL from the bit weights, no mismatch (row dnl, with mismatch: <= 0.9 LSB) | 15.1 / 6.1 ns / 6.79 fF; 7173 fF = 1056.3 Cu / 0.016 Cu / 0.007 LSB | 4.8 / 3.8 ns / 5.45 fF; 5753 fF = 1056.5 Cu / 0.012 Cu / 0.010 LSB | 9.7 / 3.9 ns / 4.30 fF; 4550 fF = 1057.2 Cu / 0.009 Cu / 0.011 LSB | 5.8 / 4.0 ns / 6.79 fF; 7172 fF = 1056.2 Cu / 0.016 Cu / 0.014 LSB | 8.3 / 4.4 ns / 6.79 fF; 7172 fF = 1056.3 Cu / 0.008 Cu / 0.006 LSB | 5.3 / 2.8 ns / 4.30 fF; 4550 fF = 1057.0 Cu / 0.006 Cu / 0.009 LSB | bench cdac, the array alone; 70..114 s |
+| sarcmp | decision at 0.6 mV (<= 20 ns at ss_cold) / at 0 V exactly (regenerates to one side; both outputs at a rail 31 ns after CLK) / energy a decision at 0.6 mV and 1.2 V, at 0 V in brackets (<= 0.4 pJ) / offset, nominal devices (<= 5 mV with mismatch) / input noise, .noise estimate (<= 0.6 mV rms) | 3.9 ns / 10.1 ns, at the rails / 0.18, 0.28 pJ (0.19) / -0.02 mV / 254 uV | 1.5 ns / 2.5 ns, at the rails / 0.25, 0.32 pJ (0.30) / +0.02 mV / 496 uV | equal to crossing 1 to the last digit (the bench's passives are ideal and the cell has none) | 1.5 ns / 2.5 ns, at the rails / 0.34, 0.42 pJ (0.45): over the 0.4 pJ budget at 1.2 V and at 0 V / -0.02 mV / 501 uV | 2.1 ns / 3.2 ns, at the rails / 0.24, 0.33 pJ (0.27) / -0.02 mV / 349 uV | equal to crossing 5 to the last digit | benches sarcmp; sarcmp_noise (noise); 35..49 s; 4..8 s |
+| rngcmp | decision at 20 mV beyond the threshold, above / below (<= 8.5 ns at ss_cold, the controller's budget; the plan's 10) / energy near the threshold (<= 0.1 pJ) / threshold error, nominal devices (<= 15 mV at 3 sigma with mismatch) / threshold's move over input common modes VREF/2 +/- 50 mV (R19, open) / sign (correct for inputs 0..VREF) / peak current in a 1 kohm source at Vd = +/-1.2 V (no budget) | 7.2 / 7.8 ns / 0.095 pJ / +0.3 mV / 101.8 mV / wrong at (1.2, 1.2) V, right in every other case / 20.6 uA | 4.5 / 4.6 ns / 0.131 pJ: over 0.1 / +2.1 mV / 103.5 mV / wrong at (1.2, 1.2) V / 21.0 uA | 7.2 / 7.8 ns / 0.095 pJ / -0.3 mV / 101.8 mV / wrong at (1.2, 1.2) V; the exact tie (0.8, 0.4) V goes to OUTP, as a threshold 0.3 mV low gives (the bench prints sign_ok_exact = 0, at the other crossings 1) / 20.6 uA | 4.7 / 4.9 ns / 0.195 pJ: over 0.1 / +2.4 mV / 102.5 mV / wrong at (1.2, 1.2) V / 23.8 uA | 5.2 / 5.5 ns / 0.129 pJ: over 0.1 / +1.3 mV / 101.9 mV / wrong at (1.2, 1.2) V / 22.8 uA | 5.2 / 5.5 ns / 0.129 pJ: over 0.1 / +0.6 mV / 101.8 mV / wrong at (1.2, 1.2) V / 22.8 uA | bench rngcmp (the ladder cell gives REFP, REFN); 42..76 s |
+| topsw | preset from 0.4 V away to within 1 mV of VCM (<= 60 ns) / connect: top-to-comparator difference within 1 mV (~10 ns) / left on release, differential; common mode (charge injection equal on both sides) / connect at Vd = 0.6 V, differential against ideal switches (no budget) | 20.8 ns / 5.3 ns / 0.000; -1.1 mV / -0.7 mV | 13.6 ns / 1.2 ns / 0.000; -0.3 mV / -2.1 mV | 16.8 ns / 4.2 ns / 0.000; -1.4 mV / -1.0 mV | 10.5 ns / 0.7 ns / 0.000; -1.2 mV / -1.7 mV | 14.0 ns / 1.0 ns / 0.000; -1.5 mV / -1.2 mV | 11.5 ns / 0.8 ns / 0.000; -1.9 mV / -1.5 mV | bench topsw; 5.6..17.7 s |
+| ladder | VREF current (<= 2 uA) / residual 1 us after the bench's kicks, VCM 20 fC; R1 and R2 5 fC (settled to 1 mV before the next use) / largest tap error, nominal / VCM's return to within 1 mV after 2 pC on the tap alone (no budget: the VCM buffer now carries the presets) / VCM noise at 1 kHz (the resistors make noise) | 1.55 uA / 1.36; 1.17 mV: over 1 mV / -0.010 mV / 10.9 us / 50 nV/rtHz | 1.51 uA / 1.45; 1.26 mV: over 1 mV / -0.010 mV / 10.2 us / 66 nV/rtHz | 2.07 uA: over the 2 uA budget / 1.24; 1.09 mV: over 1 mV / -0.014 mV / 6.7 us / 43 nV/rtHz | 1.33 uA / 1.46; 1.25 mV: over 1 mV / -0.009 mV / 12.7 us / 70 nV/rtHz | 1.46 uA / 1.40; 1.20 mV: over 1 mV / -0.010 mV / 11.6 us / 58 nV/rtHz | 1.95 uA / 1.30; 1.14 mV: over 1 mV / -0.013 mV / 7.1 us / 51 nV/rtHz | bench ladder; 1.4..3.2 s |
+| vcmbuf | VDDA power, quiet (no block budget) / phase margin, the smaller of plates off and on (judged by no row) / error 10 ns before the next preset after a 2.15 pC kick, the larger sign, and at the end of the 156 ns preset (R18: within a few mV through a flush) / DC error against VREF/2, buffer and ladder / start-up from a 50 ns ramp to within 1 mV (no budget; it sets the wake-up) | 8.0 uW / 75.8 deg / 1.24 mV; 18.0 mV: over a few mV / +0.42 mV / 14.6 us | 11.9 uW / 71.6 deg / 0.17 mV; 17.8 mV: over a few mV / -0.67 mV / 13.0 us | 10.5 uW / 72.4 deg / 0.04 mV; 18.8 mV: over a few mV, the largest of any corner or crossing / +0.41 mV / 8.7 us | 16.4 uW / 68.2 deg / 0.22 mV; 16.2 mV: over a few mV / -0.16 mV / 16.9 us, the longest of any corner or crossing (three corners: 10.0..14.6) | 12.0 uW / 71.0 deg / 0.09 mV; 16.6 mV: over a few mV / +0.05 mV / 15.0 us | 15.7 uW / 67.1 deg / 0.06 mV; 17.5 mV: over a few mV / -0.01 mV / 9.0 us | bench vcmbuf (with the ladder cell); 5.0..11.8 s |
+
+What the crossings add to the three corners:
+- New misses: the ladder draws 2.07 uA from VREF at x_ss_cold_rc_low, over the plan's 2 uA (its
+  header takes res low at 125 C as the largest current, 1.78 uA at ff_hot; the units' resistance
+  is lowest at -40 C); 1.95 uA at x_tt_rc_low.
+- Misses already met at the three corners, here too: rngcmp's energy, 0.13 to 0.195 pJ at four of
+  the six crossings (signoff/pending, key rngcmp_energy); sarcmp's 0.42 pJ at 1.2 V and 0.45 pJ at
+  0 V at x_ff_hot_rc_high (sarcmp_energy); rngcmp's wrong sign at (1.2, 1.2) V
+  (rngcmp_common_mode) and its 101.8 to 103.5 mV threshold move (R19); the ladder's kick residuals
+  over 1 mV in its bench; the VCM buffer's 16.2 to 18.8 mV at the end of a flush's preset
+  (vcm_flush_recovery).
+- Near the budget or beyond the three corners, with no miss: the bootstrap's Ron is worst fast,
+  hot and at the low supply (497 ohm at x_ff_lowv_hot), not at ss_cold where the plan states its
+  500 ohm; the VCM buffer's start-up takes 16.9 us at x_ff_hot_rc_high (the tap's resistance and
+  capacitance both high), so the wake-up there is likely later than the three corners' 9.2 us at
+  most (the wakeup bench was not run at the crossings); rngcmp's nominal threshold error rises to
+  +2.1 / +2.4 mV at the two fast crossings (+1.0 at tt), on top of a mismatch spread that already
+  reaches ~17 mV at mean + 3 sigma at tt against the 15 mV (rngcmp_threshold).
+- Not run at the crossings: cdac_sample (sampled gain, trim step), the converter's benches (convert,
+  peak, wakeup, refresh, power, trim, staircase), any mismatch sample, and the drawn array's
+  extracted netlist (whose MSB settling at ss_cold is 19.1..19.6 ns: signoff/pending, key layout).
+
+## Planted faults
+
+Each is a slip that a designer could make, written as a patch in tests/faults/ that `signoff run`
+applies to a copy of the project; it must turn a passing item into a failing one.
+
+| fault | configuration | the slip | caught by | run |
+|---|---|---|---|---|
+| topsw_pmos_gate | signoff/gelrange.toml | the PMOS half of the TOPN-to-CMPN transmission gate in topsw takes CON on its gate instead of conb (a copy-and-paste slip) | function_tt (convert at tt; since this change the convert bench runs its three parts side by side, 9.3 us of simulated time the longest, where it ran 22.5 us in one deck) | `.ci/run`, each run of `signoff run signoff/gelrange.toml` |
+| code_not_reset | signoff/gelrange.toml | the reset branch of the controller's output register loses its line for the code, leaving CODE unknown from power-up until the first conversion ends | ctrl_reset | the same |
+| cdac_b5a_via_on_b6a | signoff/cdac_array.toml | in layout/cdac_array.py, the via2 under one unit of bit 5's half A (array column 30, row 7, the last before bit 6's half A) goes onto the next met2 track of the column, bit 6's half A's: the drawing stays DRC-clean and the script's unit count (of placed units, not of their wiring) still agrees, but half A of bit 5 holds 15 Cu and half A of bit 6 holds 33; the fault's build redraws the array in the copy | lvs:cdac_array: "XC6A is cap_mim_m3_1 area=72 in the schematic and area=74.25 in the layout; XC5A ... area=36 ... and area=33.75" (1 % tolerance on sizes) | `signoff run -j 3 signoff/cdac_array.toml`: SIGNOFF PASS, faults 1 of 1 caught. The same slip also fails weight_dnl: 1.217 and 1.205 LSB at tt for mismatch samples 1 and 2 against 0.328 and 0.329 for the clean array (`signoff sim signoff/cdac_array.toml cdac --corner tt --samples 2` on the extracted array of a copy with the patch applied; ss_cold and ff_hot not run on it) |
+
+A one-unit slip of the same kind in bits 7 to 9 (64 to 256 Cu a half) changes a half's size by
+1.6 % or less, and bit 9's 0.4 % is inside LVS's 1 % tolerance on sizes: there only weight_dnl
+would stand, and it was not tried on such a slip.

@@ -197,6 +197,8 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
 - Fix: not a design fault. Run at most about eight tester processes at once on this machine
   (`make trim` and `make staircase` run one configuration each); neither the ff_hot staircase nor
   trim sample 2 was rerun in this change (README, results).
+- Later: the growth was the tester's own (below, "tester: every node kept in memory"), mended
+  there; trim and staircase then moved into the sign-off configuration.
 
 ## Whole converter: three quarters of the CPU in the controller's kit buffers
 - Seen: design review R17 measured ~65 CPU-s a simulated us at tt, three quarters of it in the 131
@@ -278,3 +280,16 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
 - The array's own sign-off first failed on its bench, which also held a bootstrap and a topsw
   (not drawn): the bench is now the array alone (benches/cdac.sp), and the sampling part moved
   to benches/cdac_sample.sp.
+
+## tester: every node kept in memory, ~1 GB more a trim
+- Seen: a tester process (tester/spice.py, ngspice in pipe mode) grew ~60 MB a conversion after
+  ~0.9 GB at the start (the staircase's processes reached 2.4 to 2.7 GB, "staircase at ff_hot"
+  above); `display` in the process listed every node and branch of the converter, 2,028 time
+  points a simulated us, though the process sends `save` with the thirteen outputs it reads.
+- Cause: ngspice keeps saves, stops and traces in one list, and the tester's `delete all` before
+  each `stop when` cleared its save as well; an interactive `save` also matches node names in lower
+  case only, so moving it after `delete all` as it was written ended in "no data saved".
+- Fix: the save, in lower case, is sent again after each `delete all`. A process now stays at
+  0.94 GB at tt through its conversions (0.71 GB at ss_cold), all of it the circuit and the kit's
+  model cards (208,690 lines of deck, 5,770 equations); the codes and the CPU a conversion
+  (~41 s at tt on a lightly loaded machine) are unchanged.
