@@ -63,9 +63,9 @@ controller timing").
 Every figure is a schematic run (transistors with estimated wire loads, kit models through
 `signoff`) unless it says "extracted"; no figure comes from a model yet. Runs are named by their
 command; "this change" is the tree of the commit that holds this text, and each of its runs was
-made with `signoff sim` on that tree while other runs shared the machine. The function, peak and
-power figures are those that `.ci/run` gave on a clean clone of commit b3230ae (the same circuits);
-CI's time: "Simulation cost" below.
+made with `signoff sim` on that tree while other runs shared the machine. `.ci/run` on a clean
+clone of commit dea1c34 (the circuits, benches and configurations of this text) gave the same
+figures for every row, to every printed digit; CI's time: "Simulation cost" below.
 
 | row (specification) | limit | figure | run |
 |---|---|---|---|
@@ -175,8 +175,14 @@ at tt alone). This change adds the trim (3 samples) and the staircase (3 corners
 conversions to ~175, and splits convert into parts so that the circuit fault reruns 9.3 us of
 simulated time where it ran 22.5. The plan aims at 30 minutes: at ~40 CPU-s a conversion, ~455
 conversions take ~5 CPU-hours, about 38 minutes of eight cores fully used before any loading,
-flush or fault, so CI cannot fit 30 minutes with every transistor row in it. CI's time with them:
-not yet measured when this text was written.
+flush or fault, so CI cannot fit 30 minutes with every transistor row in it. CI with them: 73
+minutes (4,369 s) on 8 cores for commit dea1c34 (`.ci/run`, clean clone, empty HOME; one other
+ngspice run shared the machine for its first 3 minutes): the array's sign-off 7 (its rows 403 s),
+the converter's rows 60 (3,582 s: function, peak_ratio, staircase_inl, gain_mismatch,
+analog_power and the controller's rows, `-j 4`), its two faults 6 (373 s, 17 before the convert
+bench's split), rc 0, SIGNOFF PASS for the array and SIGNOFF OPEN for the converter with only the
+model's rows open; every figure equal to the `signoff sim` runs in the results table. That is 43
+minutes over the plan's 30, from the conversions' CPU above.
 
 ## Repository
 

@@ -259,7 +259,17 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   at ss_cold: the latch fired before the bottom plates settled), a short tail (26 mV at ss_cold
   from the firing kick).
 - Not fixed: the front end is kept in the project's history (its commit and the one that takes
-  it out) and the first cut's comparator is back; the frame-2 miss at ss_cold is not diagnosed.
+  it out) and the first cut's comparator is back.
+- The frame-2 miss at ss_cold, diagnosed later: the front end's starved delay stage (A4 > A5,
+  an lvt 0.42/2 whose gate sits on REFP) sets when the latch fires, and REFP is the ladder's R2
+  tap, which is still rising after power-up. A plain-ngspice copy of convert part 1 (power-up) at
+  ss_cold with that cell, 2.75 us, node voltages written out: at frame 1's range choice R2 =
+  0.485 V and R1 = 0.124 V, and A5 never fell, so neither comparator decided; at frame 2's R2 =
+  0.606 V, R1 = 0.214 V, A5 fell 12.4 ns after the clock's rise (1 to 1.5 ns with REFP at
+  0.8 V), EN rose at 14.1 ns and the decisions came at 18.5 and 22.0 ns, after the controller
+  reads them at 15.6 ns: both undecided, so CDAC2. The delay must not hang on a reference that
+  starts from 0 (a stage biased from VDDA, or a fixed RC), and the first conversions after
+  power-up must decide within the deadline at ss_cold.
 
 ## refresh bench: a second transient in one ngspice
 - Seen: the first form of the refresh bench ran its three common modes one after another in one
