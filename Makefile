@@ -8,6 +8,8 @@
 #                 3 mismatch samples), staircase at CORNER (default tt)
 #   make blocks CORNER=C   every leaf cell's own bench at one corner (default tt)
 #   make crossings  each block's shortest bench at the six crossings of records/crossings.toml
+#   make extracted  the converter's rows on the drawn array's extracted netlist
+#                 (records/extracted.toml; not in CI yet)
 #   make wakeup   the converter's wake-up time at every corner (no row; design review R12)
 #   make refresh  input current after a flush and a refresh at three common modes (R18), tt
 SHELL := /bin/bash
@@ -15,7 +17,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build rtl netlists sim test pytest signoff pending trim staircase blocks crossings wakeup refresh clean layout
+.PHONY: all build rtl netlists sim test pytest signoff pending trim staircase blocks crossings extracted wakeup refresh clean layout
 all: build sim
 
 build: rtl
@@ -67,6 +69,9 @@ CROSSINGS := x_ss_cold_rc_high,x_ff_lowv_hot,x_ss_cold_rc_low,x_ff_hot_rc_high,x
 crossings:
 	signoff sim records/crossings.toml bootstrap cdac sarcmp sarcmp_noise rngcmp topsw ladder vcmbuf \
 	  --corner $(CROSSINGS) -j 2
+
+extracted: build layout
+	signoff run -j 4 records/extracted.toml
 
 wakeup: build
 	signoff sim signoff/gelrange.toml wakeup --corner tt,ss_cold,ff_hot

@@ -53,7 +53,7 @@ controller timing").
 | leaf cells, schematic | cells/*.sp (cdac_array.sp typed out by cells/cdac_array.py) | every block; the converter's rows simulate these |
 | top level | netlist/gelrange.sp (typed out by netlist/gelrange.py) | schematic with estimated wire loads |
 | layout script | layout/cdac_array.py (`make layout` writes build/layout/cdac_array.gds) | cdac_array only: DRC and LVS clean (signoff/cdac_array.toml); the other blocks are not drawn |
-| extracted netlist | written by signoff from the drawn array (C only) | cdac_array only, simulated by its own bench; not yet in the converter |
+| extracted netlist | written by signoff from the drawn array (C only) | cdac_array only, simulated by its own bench; in the converter only through records/extracted.toml (`make extracted`, not in CI yet: first figures under signoff/pending, key layout) |
 | controller RTL | rtl/gelrange_ctrl.sv | tested by tests/rtl (`make -C rtl test`) |
 | controller gate level | build/rtl/gelrange_ctrl.gl.v (Yosys, sky130_fd_sc_hd) | simulated in every converter bench through d_cosim; stock flow in flow/ |
 | real-number model | model/ | not built (signoff/pending, key model) |
@@ -121,7 +121,8 @@ the layout script. Only a last line of `SIGNOFF PASS` from `signoff run` is sign
 
 `make trim` and `make staircase CORNER=C` run those two rows' benches alone; `make blocks
 CORNER=C` reruns every leaf cell's own bench, `make crossings` each block's shortest bench at the
-six crossings of records/crossings.toml (docs/review.md, "Crossings"); `make wakeup` the
+six crossings of records/crossings.toml (docs/review.md, "Crossings"), `make extracted` the
+converter's rows on the drawn array's extracted netlist; `make wakeup` the
 wake-up time at every corner; `make refresh` the input current after a flush and a refresh at
 three input common modes; `make layout` draws the array; `make netlists` types the generated
 netlists out again.
@@ -189,7 +190,7 @@ minutes over the plan's 30, from the conversions' CPU above.
 cells/ leaf SPICE; netlist/ top level; layout/ the array's layout script and its plot; rtl/
 controller, synthesis, reset test; benches/ decks; tester/ the production-trim procedure, the
 measurements and the command benches, with tests; flow/ the controller through ORFS; signoff/ the
-sign-off configurations, the locked limits and the pending list; records/ the crossings'
-configuration (block benches only, no sign-off);
+sign-off configurations, the locked limits and the pending list; records/ configurations that CI does not run (the crossings; the converter on the extracted
+array);
 tests/ the controller's testbenches and the planted faults; docs/ interface, review table,
 datasheet, the second design review, layout plot; notes/ design failures.
