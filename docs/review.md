@@ -31,9 +31,9 @@ has been done about each so far; those not yet worked on say so.
 |---|---|---|---|
 | R12 | the references start from 0 with tau ~4 us; the peak and power windows lay in that start-up | the benches of steady-state figures start from settled references (benches/fixture.sp, settled = 1); the wakeup bench (benches/wakeup.sp, tester/wakeup_post.py): from a 50 ns supply ramp and the reset's release, RPS mode, four DC levels 35 mV either side of both boundaries in turn, prints the READY time of the first conversion from which on every code lies within 1 LSB of its level's last code and every flag is right | closed: the VCM tap now feeds only the VCM buffer and keeps 3.6 pF, so the references start in 10 to 15 us (bench vcmbuf: 12.0 / 14.6 / 10.0 us to within 1 mV at tt / ss_cold / ff_hot, 32 / 38 / 27 us before); wake-up 8.2 / 9.2 / 5.2 us at tt / ss_cold / ff_hot from the supply ramp (conversions 7 / 8 / 4; before them flags of the levels 35 mV from a boundary are wrong while R1 and R2 settle) (`signoff sim signoff/gelrange.toml wakeup --corner C`, schematic, this change). Power-up from a ramp stays in convert |
 | R13 | the peak bench's phase steps charged the input pins (761 uA) inside the window | peak bench in three parts: a continuous sine (peak_rps.sp), phase moves of at most half a turn over 20 cycles while no CDAC tracks (peak_bnd.sp), conventional (peak_cs.sp) | closed: `ratio` 2.86 / 2.97 / 2.65 at tt / ss_cold / ff_hot (`signoff sim signoff/gelrange.toml peak --corner C` at tt, ss_cold and ff_hot on the commit that holds this row, schematic); the largest RPS current is drawn by the RPS part's frame 16 (frame 4 of the boundary part at ff_hot). Of the four choices 5 mV before a crossing, the two on rising |Vd| went to the CDAC being entered at every corner (the sine crosses the boundary about 1.5 ns after rise c0, within the range comparators' decision time); the two on falling |Vd| went to CDAC2 at tt and ss_cold and to the CDAC being left at ff_hot |
-| R14 | the trim assumes 0.5 LSB a unit, the array gives 0.54 | tester tests with a stand-in whose unit is 1.08/1024 (0.54 LSB), errors of +/-6 LSB, unequal steps in both orders, a trim that moves nothing | closed: the procedure measures each trimmed CDAC's step from the gain at its new word (over at least 3 units), solves the words again with it and verifies again if they change; a verification bracket that misses moves (tester/trim.py). The new tests fail 5 of 12 on the previous procedure and pass on this one (`python3 -m pytest tester`, run here both ways). On transistors the trim bench at tt with nominal devices ran its 46 conversions and left 0 LSB (the three CDACs alike; run with the range comparator that was tried and taken out, which plays no part in conventional mode); not yet run at the row's condition on this change (signoff/pending, gain_mismatch) |
+| R14 | the trim assumes 0.5 LSB a unit, the array gives 0.54 | tester tests with a stand-in whose unit is 1.08/1024 (0.54 LSB), errors of +/-6 LSB, unequal steps in both orders, a trim that moves nothing | closed: the procedure measures each trimmed CDAC's step from the gain at its new word (over at least 3 units), solves the words again with it and verifies again if they change; a verification bracket that misses moves (tester/trim.py). The new tests fail 5 of 12 on the previous procedure and pass on this one (`python3 -m pytest tester`, run here both ways). On transistors the trim bench at tt with nominal devices ran its 46 conversions and left 0 LSB (the three CDACs alike; run with the range comparator that was tried and taken out, which plays no part in conventional mode); at the row's condition (ss_cold, 3 mismatch samples) it leaves 0.041 / 0 / 0.053 LSB, the untrimmed gains already that close, both words at 16 (`.ci/run` on commit dea1c34, signoff run of the trim bench, schematic), so the measured step was not exercised on transistors (no word moved by 3 units or more) |
 | R15 | a trim change without a preset moved an idle CDAC's preset by up to ~17 mV | the interface states the words are static in RPS mode (changed in conventional mode or across a reset); the peak decks hold their words from the start; the production trim changes them in conventional mode only | closed for the benches by the interface rule ("Gelrange: block interfaces and controller timing", trim); no controller change |
-| R16 | the block benches are in no configuration | `signoff sim signoff/gelrange.toml BENCH --corner C` for bootstrap, cdac, cdac_sample, sarcmp, sarcmp_noise, rngcmp, topsw, ladder and vcmbuf; `make blocks CORNER=C` runs them all | closed: each is a [[bench]] of signoff/gelrange.toml (no row uses them, so `signoff run` leaves them out). Run on this change: ladder, vcmbuf and rngcmp at tt, ss_cold and ff_hot, cdac and cdac_sample at tt; bootstrap, sarcmp, sarcmp_noise and topsw, whose cells did not change, were not rerun |
+| R16 | the block benches are in no configuration | `signoff sim signoff/gelrange.toml BENCH --corner C` for bootstrap, cdac, cdac_sample, sarcmp, sarcmp_noise, rngcmp, topsw, ladder and vcmbuf; `make blocks CORNER=C` runs them all | closed: each is a [[bench]] of signoff/gelrange.toml (no row uses them, so `signoff run` leaves them out). Run on this change: ladder, vcmbuf and rngcmp at tt, ss_cold and ff_hot, cdac and cdac_sample at tt; bootstrap, sarcmp, sarcmp_noise and topsw, whose cells did not change, were not rerun. Each block's bench also ran at six crossings (section Crossings below; `make crossings`) |
 | R17 | ~65 CPU-s per simulated us, three quarters in the kit buffers | a 5.4 us copy of the convert deck (flush and four conversions, tt) before and after, side by side; the convert bench's figures | partly: one ctldrv stage (an inverter with buf_1's output devices) a switching line, fed the complement by the controller's digital model; pins, trim words and comparator outputs without a stage. 582 CPU-s before, 245 after (ngspice rusage: 40,573 iterations, 9,812 accepted points, 76 % device loading, 28 s expanding subcircuits), the same codes but one (Vd = 0: 512 before, 511 after); function 0.842 / 0.502 / 1.779 LSB at tt / ss_cold / ff_hot with the new interface alone, as before it (`signoff sim signoff/gelrange.toml convert --corner C`, schematic). ~39 CPU-s of transient a conversion under that load, not the 20 aimed at (signoff/pending, key sim_cost) |
 | R18 | the preset reference sags at flush and refresh and follows the input's common mode | bench vcmbuf (a 2.15 pC kick every 1 us at input common modes VREF/2 +/- 50 mV, loop gain and phase margin at every corner); peak bench's preset errors; the refresh benches (a DC input, frames after a flush and a refresh against steady ones, at VREF/2 - 50 mV, VREF/2, VREF/2 + 50 mV) | partly: VCM comes from a buffer (cells/vcmbuf.sp, 13.6 uW at tt, phase margin 69 / 76 / 64 degrees, error 10 ns before the next preset under 1.3 mV at every corner); the peak bench's preset errors fell to 1.9 / 1.2 / 8.1 mV at tt / ss_cold / ff_hot (from 4.5 / 3.1 / 11.3); the refresh benches at tt: the frame after the flush and the frame after a refresh draw at most 4.7 / -0.4 / +3.1 % over steady frames at VREF/2 - 50 mV / VREF/2 / VREF/2 + 50 mV (88.2 against 84.2 uA at the worst; `signoff sim signoff/gelrange.toml refresh_lo refresh_mid refresh_hi --corner tt`, schematic), within the 10 % asked for; VCM's lowest over those frames 12.8 / 5.6 / 0.3 mV below VREF/2; not run at ss_cold and ff_hot. At the end of a flush's preset the plates still sit 13..18 mV off at +/-50 mV of common mode (signoff/pending, key vcm_flush_recovery) |
 | R19 | the range threshold moves with the input's common mode | bench rngcmp: threshold by bisection at input common modes VREF/2 - 50 mV, VREF/2, VREF/2 + 50 mV at every corner (thr_cm_shift_mv) | open: the comparator moves 101.8 / 101.8 / 102.5 mV at tt / ss_cold / ff_hot (its INN and REFN devices sit below threshold, so it compares INP with REFP alone; `signoff sim signoff/gelrange.toml rngcmp --corner C`, schematic); at a boundary that would take the peak ratio to ~1.9 by estimate (not simulated: the peak bench runs at VREF/2). A switched-capacitor front end cut the move to 0.15 / 5.4 / 0.07 mV in its bench, but in the converter at ss_cold sent Vd = +1.14 V to CDAC2 (convert, frame 2) and was taken out again (notes, design failures; signoff/pending, key rngcmp_input_common_mode) |
