@@ -8,8 +8,8 @@
 #                 3 mismatch samples), staircase at CORNER (default tt)
 #   make blocks CORNER=C   every leaf cell's own bench at one corner (default tt)
 #   make crossings  each block's shortest bench at the six crossings of records/crossings.toml
-#   make extracted  the converter's rows on the drawn array's extracted netlist
-#                 (records/extracted.toml; not in CI yet)
+#   make layout   draw the CDAC array and extract it (build/layout; the converter's rows
+#                 simulate this netlist)
 #   make wakeup   the converter's wake-up time at every corner (no row; design review R12)
 #   make refresh  input current after a flush and a refresh at three common modes (R18), tt
 SHELL := /bin/bash
@@ -17,7 +17,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build rtl netlists sim test pytest signoff pending trim staircase blocks crossings extracted wakeup refresh clean layout
+.PHONY: all build rtl netlists sim test pytest signoff pending trim staircase blocks crossings wakeup refresh clean layout
 all: build sim
 
 build: rtl
@@ -31,7 +31,7 @@ netlists:
 	$(PYTHON) netlist/gelrange.py > netlist/gelrange.sp
 	$(PYTHON) cells/cdac_array.py > cells/cdac_array.sp
 
-sim: build
+sim: build layout
 	signoff sim signoff/gelrange.toml convert --corner tt
 
 test: build pytest signoff pending
@@ -54,34 +54,36 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-trim: build
+trim: build layout
 	signoff sim signoff/gelrange.toml trim -j 1 --corner ss_cold --samples 3
 
-staircase: build
+staircase: build layout
 	signoff sim signoff/gelrange.toml staircase --corner $(CORNER)
 
 CORNER ?= tt
 BLOCKS := bootstrap cdac cdac_sample sarcmp sarcmp_noise rngcmp topsw ladder vcmbuf
-blocks:
+blocks: layout
 	signoff sim signoff/gelrange.toml $(BLOCKS) --corner $(CORNER)
 
 CROSSINGS := x_ss_cold_rc_high,x_ff_lowv_hot,x_ss_cold_rc_low,x_ff_hot_rc_high,x_tt_rc_high,x_tt_rc_low
-crossings:
+crossings: layout
 	signoff sim records/crossings.toml bootstrap cdac sarcmp sarcmp_noise rngcmp topsw ladder vcmbuf \
 	  --corner $(CROSSINGS) -j 2
 
-extracted: build layout
-	signoff run -j 4 records/extracted.toml
-
-wakeup: build
+wakeup: build layout
 	signoff sim signoff/gelrange.toml wakeup --corner tt,ss_cold,ff_hot
 
-refresh: build
+refresh: build layout
 	signoff sim signoff/gelrange.toml refresh_lo refresh_mid refresh_hi --corner tt
 
-# drawn blocks: the scripts write build/layout/CELL.gds (never committed)
+# drawn blocks: the scripts write build/layout/CELL.gds (never committed); Magic extracts the
+# array (signoff extract, on the array's own configuration) and layout/cdac_array_units.py merges
+# its parallel MIM units into build/layout/cdac_array.spice, the netlist that the converter's
+# benches simulate (signoff/gelrange.toml names it; signoff matches it to the schematic first)
 layout:
 	$(PYTHON) layout/cdac_array.py
+	signoff extract signoff/cdac_array.toml cdac_array
+	$(PYTHON) layout/cdac_array_units.py
 
 clean:
 	rm -rf build

@@ -28,8 +28,10 @@ PINS = (["VINP", "VINN", "VREF", "VDDA", "VDDD", "VSS", "CLK", "RST_N", "RPS_EN"
         + [f"TRIM1_{i}" for i in TRIM] + [f"TRIM3_{i}" for i in TRIM]
         + [f"CODE{i}" for i in range(9, -1, -1)] + ["READY", "SL1", "SL2"])
 
-# Estimated wire loads (schematic only; replaced by extraction once drawn). The comparator side
-# carries the long wires (design review R8): the three CDAC-to-comparator runs all load CMPP/CMPN.
+# Estimated loads of the wires between blocks, which are not drawn (replaced by extraction once the
+# top level is). The array's own wiring, 88 fF from TOP to VSS among it, is in its extracted
+# netlist and not here. The comparator side carries the long wires (design review R8): the three
+# CDAC-to-comparator runs all load CMPP/CMPN.
 WIRE = {
     "top": 15e-15,      # a top plate to its bootstrap and topsw, local
     "cmp1": 120e-15,    # CDAC1 topsw to the comparator (far end)

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""The converter's netlist of the drawn cdac_array: Magic's extraction with its parallel MIM units
+merged and its small couplings taken to ground, written to build/layout/cdac_array.spice (never
+committed).
+
+    python3 layout/cdac_array_units.py [MAGIC_NETLIST [OUT]]     (make layout)
+
+Magic (signoff extract signoff/cdac_array.toml cdac_array, which writes
+build/extracted/cdac_array.spice) gives every 1.5 x 1.5 um unit as its own kit MIM instance
+(1,223 of them, each a capacitor and two series resistors) and 2,584 wiring capacitances among 77
+nets, nearly every pair coupled. Two reductions, each measured on the convert bench's parts at tt
+(plain ngspice on signoff's decks; notes, design failures):
+  units      units between the same two nets with the same size are one capacitor in parallel:
+             they become one instance with m = mf = N, the same capacitance, the series
+             resistance divided by N, and the kit's mismatch of N units (its sigma goes as
+             1/sqrt(w l mf); m alone would give N units the mismatch of one).
+  couplings  a wiring capacitance under COUPLING (1 fF, 0.18 Cu) between two nets becomes a
+             capacitance to VSS at each of its ends, so that each net keeps its total: 2,235 of
+             the 2,584, 261 of the 3,210 fF (those to VSS are to ground already). Every
+             coupling of 1 fF or more stays as extracted: those onto TOP (the bottom plates' 0.378 fF a unit sum to them, a gain term) and
+             between the control lines. The six levels of the bench's RPS part gave the same
+             codes as on Magic's netlist as it is, in 75 % of its CPU; taking every coupling to
+             ground moved them by up to 13 LSB.
+Transistors are copied as Magic wrote them. signoff/gelrange.toml names the output as the array's
+`extracted` netlist; signoff matches it to the schematic, and its wiring to Magic's, before any
+bench simulates it.
+"""
+import collections
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCE = os.path.join(ROOT, "build", "extracted", "cdac_array.spice")
+OUT = os.path.join(ROOT, "build", "layout", "cdac_array.spice")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+COUPLING = 1e-15  # farads: smaller couplings go to VSS at both ends
+GROUND = "VSS"
+
+
+def merge(text):
+    """Magic's netlist text -> the same netlist with parallel MIM units as one instance each."""
+    lines = text.splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise ValueError("continuation lines are not expected in Magic's netlist")
+    start = [n for n, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+cdac_array\s", line)]
+    end = [n for n, line in enumerate(lines) if re.match(r"(?i)\.ends\b", line)]
+    if len(start) != 1 or not end or end[-1] < start[0]:
+        raise ValueError("no single .subckt cdac_array ... .ends in the netlist")
+    groups, kept, grounded, couplings = collections.Counter(), [], collections.Counter(), 0
+    for line in lines[start[0] + 1:end[-1]]:
+        words = line.split()
+        if len(words) > 3 and words[3] == MIM:
+            values = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            if set(values) != {"w", "l"} or len(words) != 6:
+                raise ValueError(f"unexpected MIM instance: {line}")
+            groups[words[1], words[2], values["w"], values["l"]] += 1
+        elif words and words[0][0] in "Cc":
+            if len(words) != 4:
+                raise ValueError(f"unexpected capacitance: {line}")
+            farads = float(words[3])  # ValueError if it is no number
+            if farads < COUPLING and GROUND not in words[1:3] and words[1] != words[2]:
+                couplings += 1
+                for net in words[1:3]:
+                    grounded[net] += farads
+            else:
+                kept.append(line)
+        elif words and words[0][0] in "XxRr*":
+            kept.append(line)
+        elif words:
+            raise ValueError(f"unexpected line: {line}")
+    if not groups:
+        raise ValueError(f"no {MIM} instance in the netlist")
+    keys = sorted(groups, key=lambda key: (key[1], key[0], key[2], key[3]))
+    merged = [f"XU{n} {top} {bottom} {MIM} w={w} l={l} m={groups[top, bottom, w, l]} mf={groups[top, bottom, w, l]}"
+              for n, (top, bottom, w, l) in enumerate(keys)]
+    kept += [f"Cg{n} {net} {GROUND} {grounded[net]:.6g}" for n, net in enumerate(sorted(grounded))]
+    header = ["* cdac_array: Magic's extraction of build/layout/cdac_array.gds, written by",
+              f"* layout/cdac_array_units.py: {sum(groups.values())} MIM units in {len(merged)} instances (m = mf = units);",
+              f"* {couplings} couplings under {COUPLING * 1e15:g} fF taken to {GROUND} at both ends ({len(grounded)} nets)"]
+    return "\n".join(header + [lines[start[0]]] + merged + kept + [lines[end[-1]]]) + "\n", sum(groups.values()), len(merged)
+
+
+def main(argv):
+    source = argv[1] if len(argv) > 1 else SOURCE
+    out = argv[2] if len(argv) > 2 else OUT
+    with open(source) as handle:
+        text, units, instances = merge(handle.read())
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    with open(out, "w") as handle:
+        handle.write(text)
+    print(f"wrote {os.path.relpath(out, ROOT)}: {units} MIM units in {instances} instances")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (OSError, ValueError) as error:
+        sys.exit(f"cdac_array_units: {error}")

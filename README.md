@@ -13,11 +13,12 @@ the range flags SL1/SL2.
 
 This is the first cut with the repairs of its review (design review R12 to R19, docs/review.md):
 every block is a transistor circuit of the kit and the whole converter runs in ngspice with its
-synthesised controller, at schematic level with estimated wire loads; every transistor row of the
+synthesised controller: the six CDAC arrays extracted from their layout, the other blocks at
+schematic level with estimated loads on the wires between blocks; every transistor row of the
 specification (function, peak_ratio, analog_power, staircase_inl, gain_mismatch) is judged by
 `signoff run` in CI at its corners. One block is drawn: the CDAC array (layout/cdac_array.py), DRC
 and LVS clean, its matching judged on its extracted netlist in its own sign-off
-(signoff/cdac_array.toml); the converter's rows still simulate its schematic. The real-number
+(signoff/cdac_array.toml), and every converter row simulates that extraction in all six places. The real-number
 model does not exist yet; signoff/pending lists everything open.
 
 ## Block diagram
@@ -50,10 +51,10 @@ controller timing").
 
 | view | path | state |
 |---|---|---|
-| leaf cells, schematic | cells/*.sp (cdac_array.sp typed out by cells/cdac_array.py) | every block; the converter's rows simulate these |
-| top level | netlist/gelrange.sp (typed out by netlist/gelrange.py) | schematic with estimated wire loads |
+| leaf cells, schematic | cells/*.sp (cdac_array.sp typed out by cells/cdac_array.py) | every block; the converter's rows simulate these, except cdac_array's (extracted) |
+| top level | netlist/gelrange.sp (typed out by netlist/gelrange.py) | schematic with estimated loads on the wires between blocks (not drawn) |
 | layout script | layout/cdac_array.py (`make layout` writes build/layout/cdac_array.gds) | cdac_array only: DRC and LVS clean (signoff/cdac_array.toml); the other blocks are not drawn |
-| extracted netlist | written by signoff from the drawn array (C only) | cdac_array only, simulated by its own bench; in the converter only through records/extracted.toml (`make extracted`, not in CI yet: first figures under signoff/pending, key layout) |
+| extracted netlist | build/layout/cdac_array.spice (`make layout`: Magic's extraction through `signoff extract`, C only, reduced by layout/cdac_array_units.py: parallel MIM units merged, couplings under 1 fF to ground at both ends) | cdac_array only: every converter bench simulates it in all six places (signoff matches it to the schematic first); the array's own sign-off simulates Magic's netlist as it is |
 | controller RTL | rtl/gelrange_ctrl.sv | tested by tests/rtl (`make -C rtl test`) |
 | controller gate level | build/rtl/gelrange_ctrl.gl.v (Yosys, sky130_fd_sc_hd) | simulated in every converter bench through d_cosim; stock flow in flow/ |
 | real-number model | model/ | not built (signoff/pending, key model) |
@@ -121,10 +122,10 @@ the layout script. Only a last line of `SIGNOFF PASS` from `signoff run` is sign
 
 `make trim` and `make staircase CORNER=C` run those two rows' benches alone; `make blocks
 CORNER=C` reruns every leaf cell's own bench, `make crossings` each block's shortest bench at the
-six crossings of records/crossings.toml (docs/review.md, "Crossings"), `make extracted` the
-converter's rows on the drawn array's extracted netlist; `make wakeup` the
+six crossings of records/crossings.toml (docs/review.md, "Crossings"); `make wakeup` the
 wake-up time at every corner; `make refresh` the input current after a flush and a refresh at
-three input common modes; `make layout` draws the array; `make netlists` types the generated
+three input common modes; `make layout` draws the array and extracts it (every converter bench
+needs it, and the targets that run them make it first); `make netlists` types the generated
 netlists out again.
 
 ## Simulation cost
@@ -190,7 +191,7 @@ minutes over the plan's 30, from the conversions' CPU above.
 cells/ leaf SPICE; netlist/ top level; layout/ the array's layout script and its plot; rtl/
 controller, synthesis, reset test; benches/ decks; tester/ the production-trim procedure, the
 measurements and the command benches, with tests; flow/ the controller through ORFS; signoff/ the
-sign-off configurations, the locked limits and the pending list; records/ configurations that CI does not run (the crossings; the converter on the extracted
-array);
+sign-off configurations, the locked limits and the pending list; records/ the crossings'
+configuration, which CI does not run;
 tests/ the controller's testbenches and the planted faults; docs/ interface, review table,
 datasheet, the second design review, layout plot; notes/ design failures.

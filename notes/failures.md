@@ -303,3 +303,36 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   0.94 GB at tt through its conversions (0.71 GB at ss_cold), all of it the circuit and the kit's
   model cards (208,690 lines of deck, 5,770 equations); the codes and the CPU a conversion
   (~41 s at tt on a lightly loaded machine) are unchanged.
+
+## cdac_array: each half given the mismatch of one unit
+- Seen: the kit's MIM model (sky130_fd_pr__cap_mim_m3_1) draws its mismatch as 2.8 % x C /
+  sqrt(w l mf), with mf its own unit count; the generator wrote `m=N mult=N`, and the model has no
+  `mult`. Six runs of ngspice with the tt_mm models on one 256-unit instance: `m=256 mult=256`
+  moved the capacitance per unit by up to 3 % between runs (as one unit alone did), `m=256
+  mf=256` by 0.3 % (a plain ngspice deck, this change).
+- Cause: `m` multiplies the instance's elements, and its one draw with them; the sum of 256
+  independent units varies as 1/sqrt(256) of one.
+- Fix: cells/cdac_array.py writes `m=N mf=N`; the converter's netlist of the drawn array merges
+  its parallel units the same way (layout/cdac_array_units.py). No row's figure came from the
+  schematic array under mismatch except gain_mismatch (ss_cold, three samples; 0.053 LSB at
+  most, with the overstated draws); that row now runs on the extracted array, whose units draw
+  their own mismatch as the kit means.
+
+## The converter on the extracted array: two and a half times the schematic's CPU
+- Seen: the convert bench at tt took 1,745 CPU-s on Magic's extraction of the drawn array and
+  653 on the schematic array (`signoff sim ... convert --corner tt`, the runs side by side with a
+  third, this change).
+- Cause: two things. Magic writes every unit as its own kit MIM instance (a capacitor and two
+  series resistors: 1,223 an array, six arrays); and it couples nearly every pair of the array's
+  77 nets, 2,584 wiring capacitances an array, 15,500 in the converter, each loaded at every
+  Newton iteration: the iterations and time points stayed within 3 % of the schematic's, the
+  CPU an iteration rose 1.8x (plain ngspice on the bench's RPS part, 7.3 us).
+- Fix: layout/cdac_array_units.py merges the units between the same two nets into one instance
+  (m = mf = units; 25 instances an array: 1,656 CPU-s for the whole bench, the same codes) and
+  takes each coupling under 1 fF to VSS at both ends, so that each net keeps its total (2,235 of
+  them, 261 of 3,210 fF). On the RPS part: 309 CPU-s with the units merged, 232 with the
+  couplings reduced too, 167 schematic, the six codes the same merged and reduced; taking every
+  coupling to ground (218 CPU-s) moved codes by up to 13 LSB, and keeping only the 28 couplings
+  onto TOP (202 CPU-s) moved two by 1 LSB, so the couplings
+  of 1 fF and more, the control lines' among them, stay. signoff matches the reduced netlist to
+  the schematic and to Magic's wiring before it simulates it.
