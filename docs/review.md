@@ -3,9 +3,11 @@
 The project's own record of the design reviews (Gelrange design review of the plan: findings R1 to
 R11 of the plan, revision 1 to 2, and R12 to R19 of the review of the first cut). Each finding names the bench case or test that shows
 whether it is closed, and its result with the run that made it. "Schematic" runs simulate the
-whole converter or a block as transistors with estimated wire loads; "extracted" figures are
-the drawn CDAC array's alone (signoff/cdac_array.toml), which the converter's rows do not
-simulate yet, and nothing comes from the model, which does not exist yet. The second round of review is
+whole converter or a block as transistors with estimated wire loads; "extracted" figures
+simulate the drawn CDAC array's extraction, alone (signoff/cdac_array.toml) or in all six places
+of the converter with the other blocks at schematic level (every converter row from commit
+4540cf8 on), and nothing comes from the model, which does not exist yet. A result names the
+run that made it, and the figures of earlier runs stand as they were measured. The second round of review is
 in the document "Gelrange design review: second round".
 
 | id | finding | case that shows it | result |
@@ -82,7 +84,8 @@ What the crossings add to the three corners:
   reaches ~17 mV at mean + 3 sigma at tt against the 15 mV (rngcmp_threshold).
 - Not run at the crossings: cdac_sample (sampled gain, trim step), the converter's benches (convert,
   peak, wakeup, refresh, power, trim, staircase), any mismatch sample, and the drawn array's
-  extracted netlist (whose MSB settling at ss_cold is 19.1..19.6 ns: signoff/pending, key layout).
+  extracted netlist (whose MSB settling at ss_cold is 19.1..19.6 ns against the 20 ns budget at
+  the three corners: bench cdac, signoff/cdac_array.toml).
 
 ## Planted faults
 
