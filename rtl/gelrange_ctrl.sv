@@ -25,12 +25,10 @@
 
 module gelrange_ctrl #(
     // Preset offset in units, bit j of the mask for DAC bit j+1 (units 2^j per half):
-    // C_node/3 of one array's top-plate node, in the units that the bit weights are made of. The
-    // drawn array, extracted: 6282 fF with its bootstrap and topsw (bench cdac_sample, tt) plus
-    // 15 fF of estimated top wire, over a unit of 5.445 fF plus the 0.378 fF that its bottom
-    // plate's wiring adds onto TOP: 1081.4 units, a third 360.5. 360 = 256 + 64 + 32 + 8.
-    // (The schematic array gave 1062 to 1064 Cu plus ~3: 355.)
-    parameter logic [8:0] PRESET_MASK = 9'd360
+    // C_node/3 of one array's top-plate node: 1062 to 1064 Cu with its bootstrap and topsw
+    // (schematic, bench cdac, three corners) plus ~3 Cu of estimated top wire. 355 = 256 + 64 +
+    // 32 + 2 + 1.
+    parameter logic [8:0] PRESET_MASK = 9'd355
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -18,7 +18,7 @@ module tb_gelrange_ctrl;
 
   localparam real      TCK  = 31.25;   // 32 MHz
   localparam int       K    = 4;       // c0 of frame 0 at the K-th rising edge after rst_n rises
-  localparam [8:0]     MASK = 9'd360;  // the controller's default PRESET_MASK
+  localparam [8:0]     MASK = 9'd355;  // the controller's default PRESET_MASK
   localparam real      RB   = 512.0 / 3.0;
 
   // ------------------------------------------------------------------ the controller

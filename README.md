@@ -61,30 +61,34 @@ controller timing").
 
 ## Results
 
-Every figure is a schematic run (transistors with estimated wire loads, kit models through
-`signoff`) unless it says "extracted"; no figure comes from a model yet. Runs are named by their
-command; "this change" is the tree of the commit that holds this text, and each of its runs was
-made with `signoff sim` on that tree while other runs shared the machine. `.ci/run` on a clean
-clone of commit dea1c34 (the circuits, benches and configurations of this text) gave the same
-figures for every row, to every printed digit; CI's time: "Simulation cost" below.
+No figure comes from a model yet. "Extracted" figures simulate the drawn CDAC array's extraction
+(C only, reduced as the views table says) in all six places of the converter, with every other
+block at schematic level and estimated loads on the wires between blocks; they come from
+`.ci/run` on a clean clone of commit 4540cf8 (`signoff run -j 4 signoff/gelrange.toml` within it;
+empty HOME, nothing else on the machine), whose circuits, logic and benches are this text's, and the bench figures that no row judges from the
+bench folders of that run. "Schematic" figures simulate the schematic array, from `signoff sim
+signoff/gelrange.toml BENCH --corner C` on commit dea1c34, whose CI run gave the same figures
+for every row; they are kept to show what the drawn array changed. Corners are tt / ss_cold /
+ff_hot.
 
-| row (specification) | limit | figure | run |
+| row (specification) | limit | extracted (CI, commit 4540cf8) | schematic array (commit dea1c34) |
 |---|---|---|---|
-| function_tt: largest code error, DC levels from power-up, tt | <= 3 LSB | 0.842 LSB | `signoff sim signoff/gelrange.toml convert --corner tt`, this change |
-| function: the same at every corner | <= 3 LSB | 0.842 / 0.502 / 1.779 LSB (tt / ss_cold / ff_hot); code margin at Vd = +/-VREF 17 / 18 / 16 codes (R3); every flag of the levels 35 mV either side of both boundaries right | `signoff sim signoff/gelrange.toml convert --corner C`, this change (the bench in three parts side by side: the first from power-up, the others from reset with settled references; one deck before, with the same codes except +VREF at ff_hot, 1007 now and 1008 then) |
-| peak_ratio: peak input current, conventional / RPS | >= 2.0 (stretch 2.4) | 2.84 / 2.95 / 2.77 (tt / ss_cold / ff_hot), stretch met too: conventional 390 / 380 / 381 uA, RPS 137 / 129 / 138 uA (the larger of the RPS part, 16 conversions of a continuous sine, and the boundary part, 4 choices 5 mV before a crossing: 114 / 109 / 113 uA), references settled; presets within 1.9 / 1.2 / 8.1 mV of their targets before every RPS choice | `signoff sim signoff/gelrange.toml peak --corner C`, this change |
-| analog_power: VDDA and VREF at 1.8 V, 27 C, 1 MS/s | <= 50 uW | 28.7 uW (VDDA 18.1, of it the VCM buffer's 13.6 by its own bench; VREF 10.6; VDDD 0.8 apart), references settled | `signoff sim signoff/gelrange.toml power --corner tt`, this change |
-| weight_dnl (signoff/cdac_array.toml): the drawn array alone, 5 mismatch samples | <= 0.9 LSB | 0.306..0.397 / 0.252..0.352 / 0.382..0.466 LSB at tt / ss_cold / ff_hot, extracted (C only); the schematic array gives 0.008 without mismatch | `signoff run -j 3 signoff/cdac_array.toml`, this change: SIGNOFF PASS |
-| gain_mismatch: after trim, ss_cold, 3 mismatch samples | <= 0.5 LSB | 0.041 / 0 / 0.053 LSB for samples 1 / 2 / 3: untrimmed, the three CDACs' gains lie within 0.053 LSB at full scale, so the trim keeps both words at 16 (30 conversions a sample) | `signoff sim signoff/gelrange.toml trim --corner ss_cold --samples 3 -j 3`, this change |
-| staircase_inl: 32 levels after trim | <= 2 LSB | 0.645 / 0.839 / 1.161 LSB at tt / ss_cold / ff_hot (nominal devices; the trim leaves both words at 16, gain errors 0 on its 1/16-LSB grid) | `signoff sim signoff/gelrange.toml staircase --corner tt,ss_cold,ff_hot -j 3`, this change |
-| dnl, sndr, model_agreement (model) | 0.9 LSB, 54 dB, 1 LSB | no model yet | pending |
-| ctrl_reset: unknown outputs after reset, Icarus, gate level | 0 | 0 | `signoff sim signoff/gelrange.toml ctrl_flow ctrl_reset`, the controller of commit 11c5f49 (unchanged since) |
-| ctrl_route / ctrl_setup / ctrl_hold: stock flow, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / +0.27 / +0.09 ns | same run |
-| ctrl_power (reported, no limit) | - | 531 uW (the larger corner; OpenSTA's default activity, mostly the 32 MHz clock into the flops) | same run |
-| ctrl_bench (self-checking bench around the model) | 0 failures | no model yet | pending |
+| function_tt: largest code error, DC levels from power-up, tt | <= 3 LSB | 1.059 LSB | 0.842 LSB |
+| function: the same at every corner (bench convert: three parts side by side, the first from power-up, the others from reset with settled references) | <= 3 LSB | 1.059 / 0.781 / 1.914 LSB; code margin at Vd = +/-VREF 10 / 13 / 7 codes (R3); every flag of the levels 35 mV either side of both boundaries right | 0.842 / 0.502 / 1.779 LSB; margin 17 / 18 / 16 codes |
+| peak_ratio: peak input current, conventional / RPS (bench peak: the larger of the RPS part, 16 conversions of a continuous sine, and the boundary part, 4 choices 5 mV before a crossing; references settled) | >= 2.0 (stretch 2.4) | 2.88 / 2.93 / 2.79, stretch met too: conventional 396 / 389 / 386 uA, RPS 137 / 133 / 138 uA; presets within 7.5 / 4.9 / 14.1 mV (signoff/pending, preset_mask) | 2.84 / 2.95 / 2.77: conventional 390 / 380 / 381 uA, RPS 137 / 129 / 138 uA; presets within 1.9 / 1.2 / 8.1 mV |
+| analog_power: VDDA and VREF at 1.8 V, 27 C, 1 MS/s (bench power, RPS, references settled) | <= 50 uW | 37.6 uW (VDDA 22.4, VREF 15.2; VDDD 3.1 apart) | 28.7 uW (VDDA 18.1, VREF 10.6; VDDD 0.8 apart) |
+| gain_mismatch: after trim, ss_cold, 3 mismatch samples (bench trim, 30 conversions a sample) | <= 0.5 LSB | 0.124 / 0.131 / 0.041 LSB for samples 1 / 2 / 3: the trim keeps both words at 16 (each unit draws its own mismatch) | 0.041 / 0 / 0.053 LSB, with each MIM half drawing the mismatch of one unit (notes, design failures) |
+| staircase_inl: 32 levels after trim (bench staircase) | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB (nominal devices; the trim leaves both words at 16) | 0.645 / 0.839 / 1.161 LSB |
+| weight_dnl (signoff/cdac_array.toml): the drawn array alone, 5 mismatch samples | <= 0.9 LSB | 15 values from 0.252 to 0.466 LSB, the largest at ff_hot (Magic's netlist as it is): SIGNOFF PASS; by corner 0.306..0.397 / 0.252..0.352 / 0.382..0.466 in commit dea1c34's run | 0.008 without mismatch |
+| dnl, sndr, model_agreement (model) | 0.9 LSB, 54 dB, 1 LSB | no model yet: pending | |
+| ctrl_reset: unknown outputs after reset, Icarus, gate level | 0 | 0 | 0 |
+| ctrl_route / ctrl_setup / ctrl_hold: stock flow, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / +0.27 / +0.09 ns | 0 / +0.27 / +0.09 ns |
+| ctrl_power (reported, no limit; OpenSTA's default activity, mostly the 32 MHz clock into the flops) | - | 531 uW | 531 uW |
+| ctrl_bench (self-checking bench around the model) | 0 failures | no model yet: pending | |
 
-Other figures of this change (schematic unless said; `signoff sim signoff/gelrange.toml BENCH
---corner C`):
+Other figures (`signoff sim signoff/gelrange.toml BENCH --corner C`; these benches judge no row
+and were run on the schematic array, commit dea1c34, unless a line says otherwise; not rerun on
+the extracted array):
 
 - Wake-up (design review R12; bench wakeup, from a 50 ns supply ramp, RPS, four levels 35 mV
   either side of both boundaries): 8.2 / 9.2 / 5.2 us at tt / ss_cold / ff_hot from the start of the supply ramp (7.9 / 8.9 / 4.9 us from the reset's release): conversions 7 / 8 / 4 are the first from which every code and flag is right; before them the range flags of the levels 35 mV from a boundary are wrong while the ladder's R1 and R2 taps (5.5 pF on ~163 kOhm) settle, and the references start settled in every bench of steady-state figures.
@@ -95,11 +99,19 @@ Other figures of this change (schematic unless said; `signoff sim signoff/gelran
   before the next preset and 13..18 mV at the end of its own preset.
 - Range comparator: its threshold moves ~102 mV at every corner as the input's common mode moves
   50 mV from VREF/2 (bench rngcmp; design review R19, open: signoff/pending).
-- The converter's gain: +/-VREF converts to about 17 and 1006 at tt (code gain ~0.97 by design, the
-  over-range margin of R3), so the codes 0..15 and 1008..1023 are not reached from inputs inside
-  +/-VREF at any corner (margins 17 / 18 / 16 codes).
-- The drawn array, extracted (bench cdac on it, signoff/cdac_array.toml): DRC (KLayout's kit deck
-  and Magic) and netgen LVS clean; 31,381 um2; its own bench on it: top-plate node 1142..1150 / 1124..1131 / 1165..1175 Cu at tt / ss_cold / ff_hot (schematic 1056.6 / 1056.3 / 1056.9: 0.378 fF a unit of wiring on every bottom plate, a gain term), the MSB half settled to 0.1 % in 19.1..19.6 ns at ss_cold (schematic 15.1, budget 20; C-only extraction, so wire resistance would add), wiring 3,210 fF. The converter's rows still simulate the schematic array (signoff/pending, key layout).
+- The converter's gain (bench convert, extracted, CI on commit 4540cf8): +/-VREF converts to 11
+  and 1013 at tt, 13 and 1010 at ss_cold, 7 and 1015 at ff_hot: the over-range margin of R3 is 10 /
+  13 / 7 codes, so the codes 0..6 and 1016..1023 are not reached from inputs inside +/-VREF at any
+  corner. On the schematic array the margins were 17 / 18 / 16 (code gain ~0.97); the drawn
+  array's wiring (0.378 fF a unit from each bottom plate onto TOP, 88 fF from TOP to VSS) takes
+  the code gain toward 1 (the mechanism is not broken down further).
+- The drawn array (signoff/cdac_array.toml, CI on commit 4540cf8): DRC (KLayout's kit deck and
+  Magic) and netgen LVS clean; 31,381 um2; wiring 3,210 fF. Its own bench (cdac) on Magic's
+  netlist, commit dea1c34: top-plate node 1142..1150 / 1124..1131 / 1165..1175 Cu (schematic
+  1056.6 / 1056.3 / 1056.9: the 0.378 fF a unit), the MSB half settled to 0.1 % in 19.1..19.6 ns
+  at ss_cold (schematic 15.1, budget 20; C-only extraction, so wire resistance would add). In the
+  converter: analog power 37.6 uW against 28.7 on the schematic array, from the wiring's charge
+  on VREF and VDDA (and VDDD 3.1 uW against 0.8, the control lines' wiring that ctldrv drives).
 
 Block figures (schematic, each block's own bench, tt / ss_cold / ff_hot), from the cell headers:
 bootstrap Ron <= 339 / 425 / 349 ohm, turn-on 1.25 / 1.99 / 1.03 ns; cdac_array node 1063 Cu
@@ -147,6 +159,23 @@ under that load, not the 20 aimed at: the rest is the analog blocks' ~1,000 tran
 time steps their edges force (about 1,800 accepted points a us). `.option bypass=1` saved 10 % more
 on the same deck and was not taken (a simulator setting is judged on whole benches, not tried
 here on them). signoff/pending, key sim_cost.
+
+The drawn array costs more than the schematic one: Magic writes each of its 1,223 MIM units as
+an instance of its own and couples nearly every pair of its 77 nets (2,584 wiring capacitances an
+array). On the convert bench's RPS part (7.3 us, 6 conversions and a flush from reset, tt, plain
+ngspice on signoff's decks with /usr/bin/time, four runs side by side), commit 4540cf8's tree:
+
+| array in the converter | CPU-s | CPU-s a simulated us | Newton iterations | codes of the six levels |
+|---|---|---|---|---|
+| schematic | 167 | 22.9 | 56,897 | 342, 691, 662, 361, 332, 1006 |
+| extracted, units merged (m = mf = units) | 309 | 42.3 | 58,364 | 339, 694, 664, 359, 329, 1013 |
+| extracted, units merged, couplings under 1 fF to VSS at both ends (what the converter simulates) | 232 | 31.8 | 58,587 | the same as merged |
+| the same, every coupling to VSS (not taken) | 218 | 29.9 | 60,015 | 326, 707, 676, 347, 316, 1023 |
+
+The whole convert bench at tt (`signoff sim ... convert --corner tt`, three runs side by side):
+653 CPU-s on the schematic array, 1,656 on the merged extraction and 1,745 on Magic's netlist as
+it is. A conversion on the drawn array thus costs ~32 CPU-s of transient at tt, against the 20
+aimed at (signoff/pending, key sim_cost).
 
 Per bench and corner, CPU-minutes of ngspice (from `ps` near each run's end, on the previous
 change's benches, measured while 12 to 17 ngspice runs shared the eight cores, which raises CPU

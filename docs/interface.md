@@ -97,9 +97,7 @@ and not (r1p & ~r1n); otherwise CDAC2 (undecided or conflicting). Conventional m
 Preset patterns. RPS mode: CDAC1 dn = PRESET_MASK (top plates to (VCM + VREF/3, VCM - VREF/3)),
 CDAC2 none (VCM, VCM), CDAC3 up = PRESET_MASK. Conventional mode: none for every CDAC (mid-scale).
 PRESET_MASK is C_node/3 in units, C_node being the whole top-plate node capacitance of one array
-(1024 + 31 units plus parasitics), and a unit what the bit weights are made of: on the drawn
-array a MIM unit plus the 0.378 fF that its bottom plate's wiring adds onto TOP. 360 for the
-drawn array (the controller's default; the schematic array gave 355).
+(1024 + 31 units plus parasitics).
 
 Refresh (second review, case 1). Every eighth frame the two idle CDACs are preset too, so a CDAC
 that a quiet input leaves unused never drifts more than eight frames' leakage from its preset.

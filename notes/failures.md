@@ -337,14 +337,20 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   of 1 fF and more, the control lines' among them, stay. signoff matches the reduced netlist to
   the schematic and to Magic's wiring before it simulates it.
 
-## RPS presets 5 mV short on the extracted array
+## RPS presets 5 mV short on the extracted array (open)
 - Seen: on the drawn array in all six places, the peak bench's preset errors rose from 1.9 / 1.2 /
   8.1 mV (schematic) to 7.5 / 4.9 / 14.1 mV at tt / ss_cold / ff_hot (CI on commit 4540cf8).
 - Cause: PRESET_MASK (355) was a third of the schematic array's node in MIM units; on the drawn
   array each unit's bottom-plate wiring adds 0.378 fF onto TOP, so a unit of the bit weights is
   5.823 fF and the node (6282 fF with its switches, bench cdac_sample, plus 15 fF of top wire) is
   1081.4 of them: a third is 360.5.
-- Fix: PRESET_MASK = 360. Preset errors 1.7 / 1.9 / 8.3 mV, peak ratio 2.96 / 3.02 / 2.87
-  against 2.88 / 2.93 / 2.79 (`signoff sim signoff/gelrange.toml peak --corner
-  tt,ss_cold,ff_hot -j 3`, this change); the convert bench's codes are unchanged at all three
-  corners.
+- Tried: PRESET_MASK = 360 (commit 55bfdf5). Preset errors 1.7 / 1.9 / 8.3 mV and peak ratio
+  2.96 / 3.02 / 2.87 against 2.88 / 2.93 / 2.79, the convert bench's codes unchanged at all three
+  corners (`signoff sim signoff/gelrange.toml peak` and `convert --corner tt,ss_cold,ff_hot -j 3`
+  on that tree); but in CI on that commit the staircase at ff_hot gave 2.419 LSB against the
+  limit of 2 (1.806 with 355; tt and ss_cold 1.258 and 1.032 both times). The preset is the top
+  plates' start before tracking, so that it moves codes by up to 0.6 LSB at ff_hot says that
+  something of the start survives the track there (incomplete settling, or charge injection
+  that depends on it); not diagnosed yet.
+- Now: PRESET_MASK back at 355 (the codes' figures of CI on commit 4540cf8 stand); the presets'
+  error on the extracted array is in signoff/pending (preset_mask).
