@@ -94,6 +94,12 @@ the extracted array):
   either side of both boundaries): 8.2 / 9.2 / 5.2 us at tt / ss_cold / ff_hot from the start of the supply ramp (7.9 / 8.9 / 4.9 us from the reset's release): conversions 7 / 8 / 4 are the first from which every code and flag is right; before them the range flags of the levels 35 mV from a boundary are wrong while the ladder's R1 and R2 taps (5.5 pF on ~163 kOhm) settle, and the references start settled in every bench of steady-state figures.
 - Input current after a flush and after a refresh against steady frames (R18; benches
   refresh_lo, _mid, _hi, DC input Vd = +0.6 V, tt): after a flush / after a refresh / steady 88.2 / 85.3 / 84.2 uA at VREF/2 - 50 mV, 63.6 / 63.8 / 64.1 uA at VREF/2 and 95.6 / 93.2 / 92.7 uA at VREF/2 + 50 mV: at most 4.7 % over steady (limit of the review: 10 %); VCM's lowest over the frames 12.8 / 5.6 / 0.3 mV below VREF/2.
+- The two above on the drawn array, but with PRESET_MASK 360 (commit 55bfdf5's tree, taken back
+  since: signoff/pending, preset_mask; `signoff sim signoff/gelrange.toml wakeup --corner
+  tt,ss_cold,ff_hot -j 3` and `refresh_lo refresh_mid refresh_hi --corner tt -j 3`): wake-up
+  8.17 / 9.17 / 5.17 us from the supply ramp (conversions 7 / 8 / 4); after a flush / after a
+  refresh / steady 92.3 / 89.3 / 88.1, 68.7 / 68.8 / 69.0 and 101.2 / 98.5 / 97.9 uA at the three
+  common modes, at most 4.7 % over steady; VCM's lowest 12.7 / 5.1 / 0.2 mV below VREF/2.
 - VCM buffer (bench vcmbuf, tt / ss_cold / ff_hot): 13.6 / 8.0 / 21.4 uW, phase margin 69 / 76 /
   64 degrees, a 2.15 pC flush at +/-50 mV of input common mode leaves <= 0.14 / 1.24 / 0.04 mV 10 ns
   before the next preset and 13..18 mV at the end of its own preset.
@@ -177,10 +183,11 @@ The whole convert bench at tt (`signoff sim ... convert --corner tt`, three runs
 it is. A conversion on the drawn array thus costs ~32 CPU-s of transient at tt, against the 20
 aimed at (signoff/pending, key sim_cost).
 
-Per bench and corner, CPU-minutes of ngspice (from `ps` near each run's end, on the previous
-change's benches, measured while 12 to 17 ngspice runs shared the eight cores, which raises CPU
-time a conversion by about half against the lightly loaded figure above), and wall times of this
-change's runs, made while 18 to 25 ngspice runs shared the eight cores:
+Per bench and corner on the schematic array (the commits up to dea1c34), CPU-minutes of ngspice
+(from `ps` near each run's end, measured while 12 to 17 ngspice runs shared the eight cores,
+which raises CPU time a conversion by about half against the lightly loaded figure above), and
+wall times of dea1c34's runs, made while 18 to 25 ngspice runs shared the eight cores; the
+extracted array's wall times in CI follow the table:
 
 | bench | conversions + flushes | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -195,25 +202,30 @@ change's runs, made while 18 to 25 ngspice runs shared the eight cores:
 | ctrl_flow | - | 4 (2.5 wall on 8 cores) | - | - |
 
 A tester process (ngspice in pipe mode) holds ~0.94 GB at tt and ~0.71 GB at ss_cold, most of it
-the kit's model cards; it grew by ~60 MB a conversion until this change (notes, design failures).
+the kit's model cards; it grew by ~60 MB a conversion until commit dea1c34 (notes, design failures).
 signoff counts a command bench as one core whatever it starts, so `make test` runs the converter's
 configuration with `-j 4`: at most four benches at once, about 16 ngspice in 23 GB.
 
-CI before this change: 58 minutes on 8 cores for commit b3230ae (`.ci/run`, clean clone, empty
-HOME, nothing else running): the array's sign-off 7, the converter's rows 34 (convert and peak at
-three corners, power, the flow), its two faults 17 (the circuit fault reran the one-deck convert
-at tt alone). This change adds the trim (3 samples) and the staircase (3 corners), about 280
-conversions to ~175, and splits convert into parts so that the circuit fault reruns 9.3 us of
-simulated time where it ran 22.5. The plan aims at 30 minutes: at ~40 CPU-s a conversion, ~455
-conversions take ~5 CPU-hours, about 38 minutes of eight cores fully used before any loading,
-flush or fault, so CI cannot fit 30 minutes with every transistor row in it. CI with them: 73
-minutes (4,369 s) on 8 cores for commit dea1c34 (`.ci/run`, clean clone, empty HOME; one other
-ngspice run shared the machine for its first 3 minutes): the array's sign-off 7 (its rows 403 s),
-the converter's rows 60 (3,582 s: function, peak_ratio, staircase_inl, gain_mismatch,
-analog_power and the controller's rows, `-j 4`), its two faults 6 (373 s, 17 before the convert
-bench's split), rc 0, SIGNOFF PASS for the array and SIGNOFF OPEN for the converter with only the
-model's rows open; every figure equal to the `signoff sim` runs in the results table. That is 43
-minutes over the plan's 30, from the conversions' CPU above.
+CI's time, `.ci/run` on a clean clone, empty HOME, 8 cores. Commit b3230ae (convert and peak at
+three corners, power, the flow; schematic): 58 minutes. Commit dea1c34 (every transistor row:
+the trim, 3 samples, and the staircase, 3 corners, added, about 455 conversions in all;
+schematic array): 73 minutes (4,369 s; the array's sign-off 7, the converter's rows 60, its two
+faults 6), on the machine of that time. Commit 4540cf8 (the same rows on the extracted array),
+on this machine with nothing else running: 57 minutes (3,397 s), rc 0, the time of the whole
+`.ci/run`; within it signoff reports 170 s for the array's row weight_dnl (SIGNOFF PASS: DRC,
+LVS, the row, its layout fault caught), 2,909 s for the converter's spec check (`-j 4`; SIGNOFF
+OPEN with only the model's rows dnl, sndr, model_agreement and ctrl_bench open) and 310 s for
+its two faults (both caught). Wall minutes of each bench in that run, from its files' times (four benches at
+once, each with up to four ngspice): convert 8 at each corner; peak 16 / 18 / 17 (tt / ss_cold /
+ff_hot); staircase 19 / 22 / 20; trim 13, 13 and 8 for its three samples; power 7; ctrl_flow 3.
+It took less than commit dea1c34's 73 minutes on a dearer netlist; the two ran on different
+machines and neither was repeated on the other's, so the difference is not broken down. The plan aims at 30 minutes:
+at ~32 CPU-s a conversion, ~455 conversions take ~4 CPU-hours, about 30 minutes of eight cores
+fully used before any loading, flush or fault, so CI cannot fit 30 minutes with every transistor
+row in it; it is 27 minutes over.
+In CI on commit 55bfdf5 (PRESET_MASK 360) the staircase at ff_hot printed 2.419 LSB, over its
+limit; that run was stopped before its verdict and the change taken back (notes, design
+failures).
 
 ## Repository
 

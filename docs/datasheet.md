@@ -62,11 +62,11 @@ threshold moves by about twice the offset (so a wrong range choice near a bounda
 current, never the code); the VCM buffer is characterised there, and the refresh benches run the
 whole converter there.
 
-Linearity and trim (`signoff sim signoff/gelrange.toml staircase` and `trim`, this change, the
-benches that CI runs): 32 DC levels after trim stay within 0.645 / 0.839 / 1.161 LSB of the
-endpoint line at tt / ss_cold / ff_hot with nominal devices (staircase; limit 2 LSB); the gain
-mismatch after trim at ss_cold in three fixed-seed mismatch samples is 0.041 / 0 / 0.053 LSB
-(trim; limit 0.5 LSB): untrimmed the CDACs' gains already lie that close, and the trim keeps both
+Linearity and trim (benches staircase and trim in CI on commit 4540cf8, extracted): 32 DC levels
+after trim stay within 1.258 / 1.032 / 1.806 LSB of the endpoint line at tt / ss_cold / ff_hot
+with nominal devices (limit 2 LSB; 0.645 / 0.839 / 1.161 on the schematic array); the gain
+mismatch after trim at ss_cold in three fixed-seed mismatch samples is 0.124 / 0.131 / 0.041 LSB
+(limit 0.5 LSB): untrimmed the CDACs' gains already lie that close, and the trim keeps both
 words at 16. Block figures at six crossings of process, supply, temperature and passives beyond
 the three corners: the review table, "Crossings" (the ladder's VREF current, 2.07 uA, misses the
 plan's 2 uA at ss, 1.62 V, -40 C with res and cap low). Not characterised yet: DNL and SNDR (the
