@@ -39,7 +39,8 @@ GROUND = "VSS"
 
 
 def merge(text):
-    """Magic's netlist text -> the same netlist with parallel MIM units as one instance each."""
+    """Magic's netlist text -> (netlist with parallel MIM units as one instance each and couplings under
+    COUPLING taken to GROUND at both ends, units, instances)."""
     lines = text.splitlines()
     if any(line.startswith("+") for line in lines):
         raise ValueError("continuation lines are not expected in Magic's netlist")

@@ -1,4 +1,4 @@
-"""layout/cdac_array_units.py: Magic's parallel MIM units become one instance each, the rest is kept."""
+"""layout/cdac_array_units.py: parallel MIM units become one instance each, small couplings go to ground, the rest is kept."""
 import importlib.util
 import pathlib
 import subprocess
