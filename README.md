@@ -77,7 +77,7 @@ ff_hot.
 | function: the same at every corner (bench convert: three parts side by side, the first from power-up, the others from reset with settled references) | <= 3 LSB | 1.059 / 0.781 / 1.914 LSB; code margin at Vd = +/-VREF 10 / 13 / 7 codes (R3); every flag of the levels 35 mV either side of both boundaries right | 0.842 / 0.502 / 1.779 LSB; margin 17 / 18 / 16 codes |
 | peak_ratio: peak input current, conventional / RPS (bench peak: the larger of the RPS part, 16 conversions of a continuous sine, and the boundary part, 4 choices 5 mV before a crossing; references settled) | >= 2.0 (stretch 2.4) | 2.88 / 2.93 / 2.79, stretch met too: conventional 396 / 389 / 386 uA, RPS 137 / 133 / 138 uA; presets within 7.5 / 4.9 / 14.1 mV (signoff/pending, preset_mask) | 2.84 / 2.95 / 2.77: conventional 390 / 380 / 381 uA, RPS 137 / 129 / 138 uA; presets within 1.9 / 1.2 / 8.1 mV |
 | analog_power: VDDA and VREF at 1.8 V, 27 C, 1 MS/s (bench power, RPS, references settled) | <= 50 uW | 37.6 uW (VDDA 22.4, VREF 15.2; VDDD 3.1 apart) | 28.7 uW (VDDA 18.1, VREF 10.6; VDDD 0.8 apart) |
-| gain_mismatch: after trim, ss_cold, 3 mismatch samples (bench trim, 30 conversions a sample) | <= 0.5 LSB | 0.124 / 0.131 / 0.041 LSB for samples 1 / 2 / 3: the trim keeps both words at 16 (each unit draws its own mismatch) | 0.041 / 0 / 0.053 LSB, with each MIM half drawing the mismatch of one unit (notes, design failures) |
+| gain_mismatch: after trim, ss_cold, 3 mismatch samples (bench trim, 30 conversions a sample) | <= 0.5 LSB | 0.124 / 0.131 / 0.041 LSB for samples 1 / 2 / 3: the trim keeps both words at 16 (each half of the array draws the kit's mismatch of its unit count) | 0.041 / 0 / 0.053 LSB, with each MIM half drawing the mismatch of one unit (notes, design failures) |
 | staircase_inl: 32 levels after trim (bench staircase) | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB (nominal devices; the trim leaves both words at 16) | 0.645 / 0.839 / 1.161 LSB |
 | weight_dnl (signoff/cdac_array.toml): the drawn array alone, 5 mismatch samples | <= 0.9 LSB | 15 values from 0.252 to 0.466 LSB, the largest at ff_hot (Magic's netlist as it is): SIGNOFF PASS; by corner 0.306..0.397 / 0.252..0.352 / 0.382..0.466 in commit dea1c34's run | 0.008 without mismatch |
 | dnl, sndr, model_agreement (model) | 0.9 LSB, 54 dB, 1 LSB | no model yet: pending | |
