@@ -225,7 +225,7 @@ fully used before any loading, flush or fault, so CI cannot fit 30 minutes with 
 row in it; it is 27 minutes over.
 Commit e660ff0 (the circuits, logic and benches of 4540cf8 again, with this text's pending list):
 59 minutes (3,522 s), rc 0, every row's figure equal to 4540cf8's, the two configurations' verdicts
-and faults as there (wakeup and refresh runs shared the machine for its first minutes; none after).
+and faults as there; nothing else ran on the machine.
 In CI on commit 55bfdf5 (PRESET_MASK 360) the staircase at ff_hot printed 2.419 LSB, over its
 limit; that run was stopped before its verdict and the change taken back (notes, design
 failures).
