@@ -78,8 +78,9 @@ refresh: build layout
 
 # drawn blocks: the scripts write build/layout/CELL.gds (never committed); Magic extracts the
 # array (signoff extract, on the array's own configuration) and layout/cdac_array_units.py merges
-# its parallel MIM units into build/layout/cdac_array.spice, the netlist that the converter's
-# benches simulate (signoff/gelrange.toml names it; signoff matches it to the schematic first)
+# its parallel MIM units and takes couplings under 1 fF to VSS at both ends, writing
+# build/layout/cdac_array.spice, the netlist that the converter's benches simulate
+# (signoff/gelrange.toml names it; signoff matches it to the schematic first)
 layout:
 	$(PYTHON) layout/cdac_array.py
 	signoff extract signoff/cdac_array.toml cdac_array
