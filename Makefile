@@ -12,12 +12,18 @@
 #                 simulate this netlist)
 #   make wakeup   the converter's wake-up time at every corner (no row; design review R12)
 #   make refresh  input current after a flush and a refresh at three common modes (R18), tt
+#   make model    the real-number model bench at CORNER (default tt) with its five mismatch samples
+#   make model-old-mim   the model bench at every corner with the kit's older MIM mismatch figure
+#                 (design review R9): records DNL
+#   make ctrl-power-vcd  the controller's power from a VCD of a conversion run (after the flow)
+#   make plots    the datasheet's plots: the iwave bench at tt, the model bench at tt, then
+#                 docs/plots.py
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build rtl netlists sim test pytest signoff pending trim staircase blocks crossings wakeup refresh clean layout
+.PHONY: all build rtl netlists sim test pytest signoff pending trim staircase blocks crossings wakeup refresh clean layout model model-old-mim ctrl-power-vcd plots
 all: build sim
 
 build: rtl
@@ -37,7 +43,7 @@ sim: build layout
 test: build pytest signoff pending
 
 pytest:
-	$(PYTHON) -m pytest -q tester tests
+	$(PYTHON) -m pytest -q tester tests docs
 	$(MAKE) -C rtl test
 
 # each configuration whole; only a last line of SIGNOFF PASS is signed off. The drawn array's
@@ -75,6 +81,23 @@ wakeup: build layout
 
 refresh: build layout
 	signoff sim signoff/gelrange.toml refresh_lo refresh_mid refresh_hi --corner tt
+
+model: build layout
+	signoff sim signoff/gelrange.toml model --corner $(CORNER)
+
+model-old-mim: build layout
+	signoff sim signoff/gelrange.toml model_old_mim --corner tt,ss_cold,ff_hot --samples 5
+
+ctrl-power-vcd: build
+	sh flow/power_vcd.sh
+
+plots: build layout
+	signoff sim signoff/gelrange.toml iwave --corner tt
+	signoff sim signoff/gelrange.toml model --corner tt --samples 0
+	$(PYTHON) docs/plots.py --iwave build/signoff/gelrange.sim.iwave/spec/iwave/tt \
+	  --iwave-label "extracted CDAC arrays, other blocks schematic; tt; make plots (signoff sim ... iwave --corner tt)" \
+	  --model build/signoff/gelrange.sim.model/spec/model/tt/model \
+	  --model-label "tt, nominal devices; make plots (signoff sim ... model --corner tt --samples 0)" --out docs
 
 # drawn blocks: the scripts write build/layout/CELL.gds (never committed); Magic extracts the
 # array (signoff extract, on the array's own configuration) and layout/cdac_array_units.py merges

@@ -4,8 +4,10 @@
     python3 cells/cdac_array.py > cells/cdac_array.sp
 
 Ports and semantics as in the interface document, section "Leaf cells". Unit Cu: cap_mim_m3_1,
-1.5 x 1.5 um; top plates (c0) all on TOP. One kit MIM instance per half (m = mf = units: mf is the kit model's
-unit count, which scales its mismatch as 1/sqrt(units); m alone gives the half the mismatch of one unit).
+1.5 x 1.5 um; top plates (c0) all on TOP. One kit MIM instance per half (m = mult = units: mult is the
+parameter by which the kit's model that signoff simulates, libs.tech/combined, scales its mismatch as
+1/sqrt(units); m alone, or with mf, which that model does not read, gives the half the mismatch of one
+unit).
 """
 
 UNIT = "w=1.5 l=1.5"
@@ -53,7 +55,7 @@ def tg(name, a, b, en, enb, wn, wp):
 
 
 def cap(name, bot, units):
-    lines.append(f"XC{name} TOP {bot} sky130_fd_pr__cap_mim_m3_1 {UNIT} m={units} mf={units}")
+    lines.append(f"XC{name} TOP {bot} sky130_fd_pr__cap_mim_m3_1 {UNIT} m={units} mult={units}")
 
 
 ports = ("TOP " + " ".join(f"L{k}" for k in range(9, 0, -1)) + " "

@@ -11,9 +11,10 @@ build/extracted/cdac_array.spice) gives every 1.5 x 1.5 um unit as its own kit M
 nets, nearly every pair coupled. Two reductions, each measured on the convert bench's parts at tt
 (plain ngspice on signoff's decks; notes, design failures):
   units      units between the same two nets with the same size are one capacitor in parallel:
-             they become one instance with m = mf = N, the same capacitance, the series
-             resistance divided by N, and the kit's mismatch of N units (its sigma goes as
-             1/sqrt(w l mf); m alone would give N units the mismatch of one).
+             they become one instance with m = mult = N, the same capacitance, the series
+             resistance divided by N, and the kit's mismatch of N units (the model that signoff
+             simulates, libs.tech/combined, draws it as 0.47 % / sqrt(w l mult); m alone, or
+             with mf, which that model does not read, gives N units the mismatch of one).
   couplings  a wiring capacitance under COUPLING (1 fF, 0.18 Cu) between two nets becomes a
              capacitance to VSS at each of its ends, so that each net keeps its total: 2,235 of
              the 2,584, 261 of the 3,210 fF (those to VSS are to ground already). Every
@@ -73,11 +74,11 @@ def merge(text):
     if not groups:
         raise ValueError(f"no {MIM} instance in the netlist")
     keys = sorted(groups, key=lambda key: (key[1], key[0], key[2], key[3]))
-    merged = [f"XU{n} {top} {bottom} {MIM} w={w} l={l} m={groups[top, bottom, w, l]} mf={groups[top, bottom, w, l]}"
+    merged = [f"XU{n} {top} {bottom} {MIM} w={w} l={l} m={groups[top, bottom, w, l]} mult={groups[top, bottom, w, l]}"
               for n, (top, bottom, w, l) in enumerate(keys)]
     kept += [f"Cg{n} {net} {GROUND} {grounded[net]:.6g}" for n, net in enumerate(sorted(grounded))]
     header = ["* cdac_array: Magic's extraction of build/layout/cdac_array.gds, written by",
-              f"* layout/cdac_array_units.py: {sum(groups.values())} MIM units in {len(merged)} instances (m = mf = units);",
+              f"* layout/cdac_array_units.py: {sum(groups.values())} MIM units in {len(merged)} instances (m = mult = units);",
               f"* {couplings} couplings under {COUPLING * 1e15:g} fF taken to {GROUND} at both ends ({len(grounded)} nets)"]
     return "\n".join(header + [lines[start[0]]] + merged + kept + [lines[end[-1]]]) + "\n", sum(groups.values()), len(merged)
 

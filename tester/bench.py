@@ -10,7 +10,11 @@ moves, 46 when both do); prints each gain error before and after, the words, and
 (the gain_mismatch row).
 staircase: the same trim (its figures printed as well), then 32 DC levels in RPS mode with those
 words, in four processes of eight levels each (each from reset); prints inl_lsb (largest distance
-of a code from the endpoint line) and each code.
+of a code from the endpoint line) and each code. Beside it, the real-number model (tester/model.py)
+takes its numbers from its own block runs at the same corner and converts the same 32 levels with
+the same words; its noise is off, as the transistors' transient is noiseless: model_diff_lsb is
+the largest code difference between the two (the model_agreement row), and each model code is
+printed as model_code_at_....
 """
 from __future__ import annotations
 
@@ -19,6 +23,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from tester import measure as M
+from tester import model as TM
 from tester import trim as T
 from tester.spice import SimulationError, SpiceConverter, TesterConverter
 
@@ -60,6 +65,14 @@ def run_staircase(run: str, vdd: float, vref: float, trim1: int, trim3: int):
     return sorted(done)
 
 
+def model_diff_lsb(codes, model_codes) -> int:
+    """The largest code difference between the transistors and the model on the same levels; a
+    level whose transistor conversion gave no READY counts as 1024."""
+    if len(codes) != len(model_codes) or not codes:
+        raise M.MeasurementError(f"{len(codes)} codes against {len(model_codes)} of the model")
+    return max(M.MISSING if c is None else abs(c - m) for c, m in zip(codes, model_codes))
+
+
 def main(argv: list[str]) -> int:
     if len(argv) != 2 or argv[1] not in ("trim", "staircase"):
         print("usage: python3 -m tester.bench trim|staircase", file=sys.stderr)
@@ -72,12 +85,23 @@ def main(argv: list[str]) -> int:
         print("\n".join(result.report()))
         if argv[1] == "trim":
             return 0
-        pairs = run_staircase(run, vdd, vref, result.trim1, result.trim3)
+        root, _, header, netlist, _, temp, seed = TM.environment()
+        with ThreadPoolExecutor(1) as pool:
+            # the model's block runs while the transistors convert
+            built = pool.submit(TM.build_model, os.path.join(run, "model"), root, header, netlist,
+                                vref, temp, seed, False)
+            pairs = run_staircase(run, vdd, vref, result.trim1, result.trim3)
+            model, _ = built.result()
         for vd, code in pairs:
             print(f"code_at_{vd*1e3:+.1f}mV = {-1 if code is None else code}")
         print(f"inl_lsb = {M.inl_lsb([p[0] for p in pairs], [p[1] for p in pairs]):.3f}")
+        rows = model.levels("staircase", "rps", [p[0] for p in pairs], result.trim1, result.trim3)
+        for (vd, _), row in zip(pairs, rows):
+            print(f"model_code_at_{vd*1e3:+.1f}mV = {row[0]}")
+        print(f"model_diff_lsb = {model_diff_lsb([p[1] for p in pairs], [r[0] for r in rows])}")
         return 0
-    except (SimulationError, M.MeasurementError, T.TrimError, KeyError, ValueError) as e:
+    except (SimulationError, M.MeasurementError, T.TrimError, TM.ModelError, KeyError,
+            ValueError) as e:
         print(f"tester.bench {argv[1]}: {e}", file=sys.stderr)
         return 1
 

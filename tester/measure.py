@@ -105,3 +105,57 @@ def code_from_bits(volts: Sequence[float], vdd: float) -> int:
             raise MeasurementError(f"bit {i} is at {v:.3f} V, neither 0 nor 1")
         code |= (1 if v > 0.5 * vdd else 0) << i
     return code
+
+
+def dnl_code_density(codes: Sequence[int], bits: int = 10) -> tuple[float, list[float], int, int]:
+    """Largest |DNL| from a code-density test of a ramp that runs past both ends of the codes it
+    judges: a code's width is its share of the hits, against the mean of the codes judged.
+
+    The lowest and highest codes hit are the ramp's partial ends and are not judged; every code
+    between them is (a code never hit there is a missing code, DNL = -1). Returns (largest |DNL|,
+    the DNL of each judged code, its first code, its last code). Needs at least 8 hits a code on
+    average, so that one hit is no more than 1/8 LSB."""
+    if not codes:
+        raise MeasurementError("no codes")
+    top = (1 << bits) - 1
+    for c in codes:
+        if not isinstance(c, int) or not 0 <= c <= top:
+            raise MeasurementError(f"not a {bits}-bit code: {c!r}")
+    lo, hi = min(codes) + 1, max(codes) - 1
+    if hi - lo < 2:
+        raise MeasurementError(f"the ramp spans codes {lo - 1}..{hi + 1} only")
+    hits = [0] * (top + 1)
+    for c in codes:
+        hits[c] += 1
+    judged = hits[lo:hi + 1]
+    mean = sum(judged) / len(judged)
+    if mean < 8:
+        raise MeasurementError(f"{mean:.1f} hits a code: too few to resolve 0.1 LSB")
+    dnl = [h / mean - 1.0 for h in judged]
+    return max(abs(d) for d in dnl), dnl, lo, hi
+
+
+def sndr_db(codes: Sequence[float], cycles: int) -> dict[str, float]:
+    """SNDR, SFDR and ENOB of a coherently sampled sine: `cycles` whole periods in the record, no
+    window. The signal is bin `cycles`; noise and distortion are every other bin but DC; the
+    largest of them sets the SFDR."""
+    import numpy as np
+
+    x = np.asarray(codes, dtype=float)
+    n = len(x)
+    if n < 64 or n % 2:
+        raise MeasurementError(f"a record of {n} samples")
+    if not 0 < cycles < n // 2 or math.gcd(cycles, n) != 1:
+        raise MeasurementError(f"{cycles} cycles in {n} samples is not coherent sampling")
+    if not np.all(np.isfinite(x)):
+        raise MeasurementError("a sample is not a number")
+    p = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    p[0] = 0.0
+    signal = p[cycles]
+    rest = p.sum() - signal
+    if signal <= 0 or rest <= 0:
+        raise MeasurementError("no signal, or a record without noise")
+    spur = np.delete(p, [0, cycles]).max()
+    sndr = 10 * math.log10(signal / rest)
+    return {"sndr_db": sndr, "sfdr_db": 10 * math.log10(signal / spur),
+            "enob": (sndr - 1.76) / 6.02}

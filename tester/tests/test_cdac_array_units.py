@@ -40,7 +40,7 @@ def _mims(text):
         words = line.split()
         if len(words) > 3 and words[3] == MIM:
             values = dict(word.split("=") for word in words[4:])
-            found[words[1], words[2], values["w"], values["l"]] = (int(values["m"]), int(values["mf"]))
+            found[words[1], words[2], values["w"], values["l"]] = (int(values["m"]), int(values["mult"]))
     return found
 
 

@@ -67,3 +67,82 @@ def test_code_from_bits():
     bad[3] = math.nan
     with pytest.raises(M.MeasurementError):
         M.code_from_bits(bad, 1.8)
+
+
+# --- code density DNL and SNDR (the model bench's rows) --------------------------------------
+
+def _ramp(widths, hits=16):
+    """Codes of an ideal ramp over codes whose widths (LSB) are given, `hits` a nominal code."""
+    codes = []
+    for c, w in enumerate(widths):
+        codes += [c] * round(w * hits)
+    return codes
+
+
+def test_dnl_known_answer():
+    widths = [1.0] * 40
+    widths[10], widths[11] = 1.5, 0.5          # one transition moved by half an LSB
+    dnl, each, lo, hi = M.dnl_code_density(_ramp(widths))
+    assert (lo, hi) == (1, 38)                 # the partial end codes are not judged
+    assert dnl == pytest.approx(0.5, abs=0.02)
+    assert each[10 - lo] == pytest.approx(0.5, abs=0.02)
+    assert each[11 - lo] == pytest.approx(-0.5, abs=0.02)
+    widths[10], widths[11] = 2.0, 0.0          # twice that: a missing code
+    assert M.dnl_code_density(_ramp(widths))[0] == pytest.approx(1.0, abs=0.03)
+
+
+def test_dnl_order_of_the_record_does_not_matter():
+    widths = [1.0] * 40
+    widths[20], widths[21] = 0.75, 1.25
+    codes = _ramp(widths)
+    assert M.dnl_code_density(codes[::-1])[0] == pytest.approx(M.dnl_code_density(codes)[0])
+
+
+def test_dnl_refuses_bad_records():
+    with pytest.raises(M.MeasurementError):
+        M.dnl_code_density([])
+    with pytest.raises(M.MeasurementError):
+        M.dnl_code_density(_ramp([1.0] * 40) + [1024])      # not a 10-bit code
+    with pytest.raises(M.MeasurementError):
+        M.dnl_code_density(_ramp([1.0] * 40, hits=4))       # too few hits to resolve 0.1 LSB
+    with pytest.raises(M.MeasurementError):
+        M.dnl_code_density(["3"] * 100)                     # garbled
+
+
+def _quantised_sine(n, cycles, amp_codes, noise=0.0, seed=3):
+    import random
+    rng = random.Random(seed)
+    return [math.floor(512 + amp_codes * math.sin(2 * math.pi * cycles * i / n)
+                       + rng.gauss(0, noise) + 0.5) for i in range(n)]
+
+
+def test_sndr_known_answer():
+    # an ideal 10-bit quantiser at full scale: 6.02 N + 1.76 = 61.96 dB
+    s = M.sndr_db(_quantised_sine(4096, 1913, 511.5), 1913)
+    assert s["sndr_db"] == pytest.approx(61.96, abs=0.4)
+    # half the amplitude: 6 dB less (a factor of 2 shows)
+    assert M.sndr_db(_quantised_sine(4096, 1913, 255.75), 1913)["sndr_db"] == pytest.approx(55.9, abs=0.5)
+    # noise of 1 LSB rms on top of the quantisation's 0.29: 10 log10(511.5^2/2 / (1 + 1/12))
+    s = M.sndr_db(_quantised_sine(4096, 1913, 511.5, noise=1.0), 1913)
+    assert s["sndr_db"] == pytest.approx(10 * math.log10(511.5 ** 2 / 2 / (1 + 1 / 12)), abs=0.3)
+
+
+def test_sndr_sees_distortion():
+    n, m = 4096, 1913
+    x = [512 + 500 * math.sin(2 * math.pi * m * i / n) + 5 * math.sin(2 * math.pi * 3 * m * i / n)
+         for i in range(n)]
+    s = M.sndr_db([round(v) for v in x], m)
+    assert s["sfdr_db"] == pytest.approx(40.0, abs=0.5)     # 500 / 5
+    assert s["sndr_db"] < 40.1
+
+
+def test_sndr_refuses_bad_records():
+    good = _quantised_sine(4096, 1913, 500)
+    with pytest.raises(M.MeasurementError):
+        M.sndr_db(good, 1912)                  # not coherent: a common factor with 4096
+    with pytest.raises(M.MeasurementError):
+        M.sndr_db(good[:10], 3)                # too short
+    with pytest.raises(M.MeasurementError):
+        M.sndr_db(good[:-1] + [float("nan")], 1913)
+    with pytest.raises(M.MeasurementError):
+        M.sndr_db([512] * 4096, 1913)          # no signal
