@@ -15,6 +15,7 @@
 #   make model    the real-number model bench at CORNER (default tt) with its five mismatch samples
 #   make model-old-mim   the model bench at every corner with the kit's older MIM mismatch figure
 #                 (design review R9): records DNL
+#   make model-budget    what limits the model's SNDR, at every corner (nominal devices)
 #   make ctrl-power-vcd  the controller's power from a VCD of a conversion run (after the flow)
 #   make plots    the datasheet's plots: the iwave bench at tt, the model bench at tt, then
 #                 docs/plots.py
@@ -23,7 +24,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build rtl netlists sim test pytest signoff pending trim staircase blocks crossings wakeup refresh clean layout model model-old-mim ctrl-power-vcd plots
+.PHONY: all build rtl netlists sim test pytest signoff pending trim staircase blocks crossings wakeup refresh clean layout model model-old-mim model-budget ctrl-power-vcd plots
 all: build sim
 
 build: rtl
@@ -87,6 +88,9 @@ model: build layout
 
 model-old-mim: build layout
 	signoff sim signoff/gelrange.toml model_old_mim --corner tt,ss_cold,ff_hot --samples 5
+
+model-budget: build layout
+	signoff sim signoff/gelrange.toml model_budget --corner tt,ss_cold,ff_hot --samples 0
 
 ctrl-power-vcd: build
 	sh flow/power_vcd.sh

@@ -2,23 +2,23 @@
 * there, characterised for the real-number model: sampled gain and offset, the top-plate step of
 * every half of every bit and of every trim unit, and the top-plate node capacitance. Each array
 * is measured on itself, so in a mismatch sample each prints its own mismatch.
-* Models and cells come from signoff (no .lib of its own): at every converter corner the arrays
-* are the drawn array's extraction, as in the converter.
-* VREF through 10 ohm, VCM through 100 ohm, supplies through 1 ohm.
+* Models and cells come from signoff (no .lib of its own): the arrays are the drawn array's
+* extraction, as in the converter. VREF through 10 ohm, VCM through 100 ohm, supplies through
+* 1 ohm.
 *
 * Arrays xa1p xa1n xa2p xa2n xa3p xa3n: the converter's CDAC1..3, P and N sides. On each top
 * plate, as in the top level (netlist/gelrange.py): its own bootstrap from its own input node
 * (a PWL source through the driver's 1 kOhm), one topsw a P/N pair (CON = PRS = 0 throughout,
 * CMPP = CMPN = VREF/2 from a bench source) and 15 fF of top wire to VSS.
 * Control: every switching input through one ctldrv stage (Y = not A, on VDDD) fed by a PWL with
-* 1 ns edges, the PWL being the complement as the controller's last gate hands it over.
+* 1 ns edges, the PWL being the complement, as the controller's last gate hands it over.
 *   NS, TRK : one stage a CDAC pair, driving both arrays' NS or both bootstraps' TRK, as ns_k
 *             and trk_k do in the converter
 *   L9..L1, R9..R1 : one stage a line and a CDAC pair (54 stages, as many as the converter's
 *             up/dn stages), driving that input of both arrays. In the converter an up/dn stage
 *             drives a half-A driver of one array and a half-B pre-inverter of the other; here
-*             both inputs are the same kind, so the L edges are a little slower and the R edges
-*             a little faster. Every step is read 28.5 ns after its edge, settled.
+*             both inputs are of one kind, so the L edges are a little slower and the R edges a
+*             little faster. Steps are read settled (below), so the edges' shape does not enter.
 *   TT4..TT0 : straight from level sources with 1 ns edges, shared by the six arrays, as the
 *             converter's static trim lines come straight from the controller's outputs.
 *
@@ -28,27 +28,29 @@
 *            180 ns. VIN = 0.3 V, moved to 0.9 V at 150 ns while TRK is low.
 *   frame 2: the same 200 ns later: TRK falls at 304 ns, NS at 320 ns, held_hi read at 380 ns;
 *            VIN moved to 0.6 V at 350 ns.
-*   frame 3: the same 200 ns later, VIN = 0.6 V: the top is held at ~VCM, where a conversion's
-*            steps happen.
-*   floating top (TRK = NS = 0), one edge every 30 ns, each bit's halves in turn: R9 at 610 ns
-*            (half B from VSS to VREF), L9 at 640 ns (half A from VREF to VSS), R8 at 670 ns ...
-*            R1 at 1090 ns, L1 at 1120 ns; then TT0 at 1150 ns ... TT4 at 1270 ns (the trim
-*            unit's bottom from VSS to VCM, NS = 0); each step read 0.5 ns before and 28.5 ns
-*            after its edge, as in the cdac bench. A bit's two steps span the same top voltages
-*            (from ~VCM up by the step, and back): the node's junctions (bootstrap, topsw) make its
-*            capacitance depend on the top voltage, and a first version that stepped every R and
-*            then every L read the halves A and B of bit 9 0.7 mV apart at tt, the top then
-*            spanning 0.9 to 1.45 V, where a conversion never takes it.
-*   charge : an ideal current source puts 500 fC onto each top plate from 1300 to 1311 ns
-*            (a 1 ns ramp, 9 ns at 50 uA, a 1 ns ramp); read at 1299.5 and 1328.5 ns.
-* The top plate stays within ~0.3 V above ~VCM throughout the steps, so no switch on it turns on.
+*   frame 3: the same 200 ns later, VIN = 0.6 V: the top is held at ~VCM, where a conversion
+*            takes its small steps. From here on TRK = NS = 0 and the top floats.
+*   quiet  : no edge from 520 to 640 ns; the top's drift over 580.5..639.5 ns is its leakage.
+*   steps  : one edge every 60 ns, each bit's halves in turn: R9 at 640 ns (half B from VSS to
+*            VREF), L9 at 700 ns (half A from VREF to VSS), R8 at 760 ns ... R1 at 1600 ns,
+*            L1 at 1660 ns; then TT0 at 1720 ns ... TT4 at 1960 ns (the trim unit's bottom from
+*            VSS to VCM, NS = 0). Each step is read 0.5 ns before and 58.5 ns after its edge.
+*            Both halves of a bit span the same top voltages (from ~VCM up by the step, and
+*            back), and the top stays within VCM ... VCM + 0.3 V, so no switch on it turns on.
+*   charge : an ideal current source puts 500 fC onto each top plate from 2020 to 2031 ns
+*            (a 1 ns ramp, 9 ns at 50 uA, a 1 ns ramp); read at 2019.5 and 2048.5 ns.
+* Why 60 ns and not 30 (the cdac bench's spacing): at ss_cold the drawn array's bit-4 half B
+* (0.42 um driver, its 54 fF of MIM and ~75 fF of extracted wiring) reaches only 95.1 % of VREF
+* 28.5 ns after R4 (bits 3 and 5: 99.0 and 99.4 %), so a 30 ns spacing read sb_1p_4_mv = 8.707
+* against 8.923 settled (sa_1p_4_mv -8.770 against -8.926); 60 ns leave it within 20 uV of VREF
+* (run at ss_cold, no mismatch) and cost ~5 % more Newton iterations.
 *
-* Node capacitance: C_tot = Q / dV with Q = 500 fC, the charge of the pulse, and dV the top's
-* step. An ideal current source adds no capacitance, so no bench element stays on the node in
-* any measurement (cx_ff = 0): unlike a bench capacitor stepped from a source, which would stay
-* on the node through every step. C_tot is the node in the conversion state (NS = 0, all L = R
-* = 1, TT = 11111: every bottom plate on a driver or VCM, as in any SAR cycle), top near
-* held_hi, with its bootstrap, its share of the topsw and the 15 fF of wire.
+* Node capacitance: C_tot = Q / dV with Q = 500 fC, the pulse's charge, and dV the top's step.
+* An ideal current source adds no capacitance, so no bench element sits on the node in any
+* measurement (cx_ff = 0), unlike a bench capacitor stepped from a source, which would stay on
+* the node through every step. C_tot is the node in the conversion state (NS = 0, all L = R = 1,
+* TT = 11111: every bottom plate on a driver or VCM, as in any SAR cycle), top at ~VCM, with its
+* bootstrap, its share of the topsw and the 15 fF of wire.
 *
 * Printed for each array a = 1p 1n 2p 2n 3p 3n:
 *   held_lo_<a>_v, held_hi_<a>_v  held top plate (V) after NS falls, VIN = 0.3 / 0.9 V
@@ -57,12 +59,14 @@
 *   sa_<a>_<k>_mv  k = 9..1       step of half A of bit k (L rising), negative as measured
 *   st_<a>_<i>_mv  i = 0..4       step of trim unit TTi (rising, NS = 0), positive
 *   ctot_<a>_ff                   top-plate node capacitance, conversion state (fF)
-* and cx_ff = 0, the bench capacitance left on the node in these figures.
+*   drift_<a>_mv                  the top's change over 59 ns with no edge (leakage; every step
+*                                 above is read over 59 ns and includes it, uncorrected)
+* and cx_ff = 0, the bench capacitance on the node in these figures.
 *
-* Cost: the converter's model rows run this deck at three corners and five samples, so ngspice
+* Cost: the converter's model rows run this deck at three corners and five samples. ngspice
 * chooses its own steps (largest 5 ns) with a truncation error 7 times tighter than its default
-* (trtol = 1), KLU as in the converter's fixture, and only the six tops saved. See .control for
-* the comparison with 0.05 ns steps.
+* (trtol = 1) in place of a fixed small step, KLU as in the converter's fixture, and only the
+* six tops are saved. Against 0.05 ns steps: see .control.
 
 vdd vdd 0 {vdd}
 rdd vdd vdda 1
@@ -76,43 +80,41 @@ rcm vcm_s vcm 100
 vcmp cmpx 0 {vref/2}
 * CON and PRS low throughout
 vlo lo 0 0
-* KLU: a fifth less CPU on the converter (benches/fixture.sp). trtol = 1 (default 7): a tighter
-* truncation error in place of a fixed small step, so the quiet stretches between edges cost
-* few points (see .control)
+* KLU: a fifth less CPU on the converter (benches/fixture.sp). trtol = 1 (default 7): see above
 .option klu trtol=1
 
 * --- control waveforms: the complement of each line (ctldrv inverts) --------------------------
-* NS: high 10..120 ns and 210..320 ns; TRK: high 10..104 ns and 210..304 ns
+* NS high 10..120, 210..320 and 410..520 ns; TRK high 10..104, 210..304 and 410..504 ns
 vns pns 0 pwl(0 {vdd} 9.5n {vdd} 10.5n 0 119.5n 0 120.5n {vdd} 209.5n {vdd} 210.5n 0
 + 319.5n 0 320.5n {vdd} 409.5n {vdd} 410.5n 0 519.5n 0 520.5n {vdd})
 vtr ptr 0 pwl(0 {vdd} 9.5n {vdd} 10.5n 0 103.5n 0 104.5n {vdd} 209.5n {vdd} 210.5n 0
 + 303.5n 0 304.5n {vdd} 409.5n {vdd} 410.5n 0 503.5n 0 504.5n {vdd})
-* from the top held at ~VCM (frame 3), half B then half A of each bit: R9 at 610 ns, L9 at 640 ns,
-* R8 at 670 ns ... R1 at 1090 ns, L1 at 1120 ns; each pair returns the top to where it began
-vr9 pr9 0 pwl(0 {vdd} 609.5n {vdd} 610.5n 0)
-vl9 pl9 0 pwl(0 {vdd} 639.5n {vdd} 640.5n 0)
-vr8 pr8 0 pwl(0 {vdd} 669.5n {vdd} 670.5n 0)
-vl8 pl8 0 pwl(0 {vdd} 699.5n {vdd} 700.5n 0)
-vr7 pr7 0 pwl(0 {vdd} 729.5n {vdd} 730.5n 0)
-vl7 pl7 0 pwl(0 {vdd} 759.5n {vdd} 760.5n 0)
-vr6 pr6 0 pwl(0 {vdd} 789.5n {vdd} 790.5n 0)
-vl6 pl6 0 pwl(0 {vdd} 819.5n {vdd} 820.5n 0)
-vr5 pr5 0 pwl(0 {vdd} 849.5n {vdd} 850.5n 0)
-vl5 pl5 0 pwl(0 {vdd} 879.5n {vdd} 880.5n 0)
-vr4 pr4 0 pwl(0 {vdd} 909.5n {vdd} 910.5n 0)
-vl4 pl4 0 pwl(0 {vdd} 939.5n {vdd} 940.5n 0)
-vr3 pr3 0 pwl(0 {vdd} 969.5n {vdd} 970.5n 0)
-vl3 pl3 0 pwl(0 {vdd} 999.5n {vdd} 1000.5n 0)
-vr2 pr2 0 pwl(0 {vdd} 1029.5n {vdd} 1030.5n 0)
-vl2 pl2 0 pwl(0 {vdd} 1059.5n {vdd} 1060.5n 0)
-vr1 pr1 0 pwl(0 {vdd} 1089.5n {vdd} 1090.5n 0)
-vl1 pl1 0 pwl(0 {vdd} 1119.5n {vdd} 1120.5n 0)
-* TT0 rises at 1150 ns, TT1 at 1180 ns ... TT4 at 1270 ns: levels on the pins, no stage
-vt0 tt0 0 pwl(0 0 1149.5n 0 1150.5n {vdd})
-vt1 tt1 0 pwl(0 0 1179.5n 0 1180.5n {vdd})
-vt2 tt2 0 pwl(0 0 1209.5n 0 1210.5n {vdd})
-vt3 tt3 0 pwl(0 0 1239.5n 0 1240.5n {vdd})
-vt4 tt4 0 pwl(0 0 1269.5n 0 1270.5n {vdd})
+* half B then half A of each bit, from the top held at ~VCM: R9 at 640 ns, L9 at 700 ns, R8 at
+* 760 ns ... R1 at 1600 ns, L1 at 1660 ns; each pair returns the top to where it began
+vr9 pr9 0 pwl(0 {vdd} 639.5n {vdd} 640.5n 0)
+vl9 pl9 0 pwl(0 {vdd} 699.5n {vdd} 700.5n 0)
+vr8 pr8 0 pwl(0 {vdd} 759.5n {vdd} 760.5n 0)
+vl8 pl8 0 pwl(0 {vdd} 819.5n {vdd} 820.5n 0)
+vr7 pr7 0 pwl(0 {vdd} 879.5n {vdd} 880.5n 0)
+vl7 pl7 0 pwl(0 {vdd} 939.5n {vdd} 940.5n 0)
+vr6 pr6 0 pwl(0 {vdd} 999.5n {vdd} 1000.5n 0)
+vl6 pl6 0 pwl(0 {vdd} 1059.5n {vdd} 1060.5n 0)
+vr5 pr5 0 pwl(0 {vdd} 1119.5n {vdd} 1120.5n 0)
+vl5 pl5 0 pwl(0 {vdd} 1179.5n {vdd} 1180.5n 0)
+vr4 pr4 0 pwl(0 {vdd} 1239.5n {vdd} 1240.5n 0)
+vl4 pl4 0 pwl(0 {vdd} 1299.5n {vdd} 1300.5n 0)
+vr3 pr3 0 pwl(0 {vdd} 1359.5n {vdd} 1360.5n 0)
+vl3 pl3 0 pwl(0 {vdd} 1419.5n {vdd} 1420.5n 0)
+vr2 pr2 0 pwl(0 {vdd} 1479.5n {vdd} 1480.5n 0)
+vl2 pl2 0 pwl(0 {vdd} 1539.5n {vdd} 1540.5n 0)
+vr1 pr1 0 pwl(0 {vdd} 1599.5n {vdd} 1600.5n 0)
+vl1 pl1 0 pwl(0 {vdd} 1659.5n {vdd} 1660.5n 0)
+* TT0 rises at 1720 ns, TT1 at 1780 ns ... TT4 at 1960 ns: levels on the pins, no stage
+vt0 tt0 0 pwl(0 0 1719.5n 0 1720.5n {vdd})
+vt1 tt1 0 pwl(0 0 1779.5n 0 1780.5n {vdd})
+vt2 tt2 0 pwl(0 0 1839.5n 0 1840.5n {vdd})
+vt3 tt3 0 pwl(0 0 1899.5n 0 1900.5n {vdd})
+vt4 tt4 0 pwl(0 0 1959.5n 0 1960.5n {vdd})
 
 * --- the three CDACs: for each, one ctldrv stage a control line driving that input of both
 * arrays; its two arrays, each with its bootstrap, input, top wire and charge source; one topsw
@@ -150,8 +152,8 @@ xbs1n in1n top1n trk1 vdda 0 bootstrap
 xts1 top1p top1n cmpx cmpx lo lo vcm vdda 0 topsw
 cwt1p top1p 0 15f
 cwt1n top1n 0 15f
-iq1p 0 top1p pwl(0 0 1300n 0 1301n 50u 1310n 50u 1311n 0)
-iq1n 0 top1n pwl(0 0 1300n 0 1301n 50u 1310n 50u 1311n 0)
+iq1p 0 top1p pwl(0 0 2020n 0 2021n 50u 2030n 50u 2031n 0)
+iq1n 0 top1n pwl(0 0 2020n 0 2021n 50u 2030n 50u 2031n 0)
 
 * CDAC2
 xns2 pns ns2 vddd 0 ctldrv
@@ -187,8 +189,8 @@ xbs2n in2n top2n trk2 vdda 0 bootstrap
 xts2 top2p top2n cmpx cmpx lo lo vcm vdda 0 topsw
 cwt2p top2p 0 15f
 cwt2n top2n 0 15f
-iq2p 0 top2p pwl(0 0 1300n 0 1301n 50u 1310n 50u 1311n 0)
-iq2n 0 top2n pwl(0 0 1300n 0 1301n 50u 1310n 50u 1311n 0)
+iq2p 0 top2p pwl(0 0 2020n 0 2021n 50u 2030n 50u 2031n 0)
+iq2n 0 top2n pwl(0 0 2020n 0 2021n 50u 2030n 50u 2031n 0)
 
 * CDAC3
 xns3 pns ns3 vddd 0 ctldrv
@@ -224,8 +226,8 @@ xbs3n in3n top3n trk3 vdda 0 bootstrap
 xts3 top3p top3n cmpx cmpx lo lo vcm vdda 0 topsw
 cwt3p top3p 0 15f
 cwt3n top3n 0 15f
-iq3p 0 top3p pwl(0 0 1300n 0 1301n 50u 1310n 50u 1311n 0)
-iq3n 0 top3n pwl(0 0 1300n 0 1301n 50u 1310n 50u 1311n 0)
+iq3p 0 top3p pwl(0 0 2020n 0 2021n 50u 2030n 50u 2031n 0)
+iq3n 0 top3n pwl(0 0 2020n 0 2021n 50u 2030n 50u 2031n 0)
 
 * the tops start at VCM's level in the operating point (they float there: TRK = 0); frame 1
 * tracks them to 0.3 V
@@ -235,10 +237,10 @@ iq3n 0 top3n pwl(0 0 1300n 0 1301n 50u 1310n 50u 1311n 0)
 .control
 set num_threads=1
 save top1p top1n top2p top2n top3p top3n
-* Time steps: ngspice's own, at most 5 ns, with trtol = 1 (CHECK).
+* Time steps: ngspice's own, at most 5 ns, trtol = 1. CHECK
 * linearize puts the saved tops on the 0.5 ns grid of the tran step, on which every read time
 * falls (each read lies in a settled stretch, so the interpolation adds nothing).
-tran 0.5n 1330n 0 5n
+tran 0.5n 2050n 0 5n
 linearize
 let dt = time[1]-time[0]
 echo "cx_ff = 0"
@@ -250,31 +252,36 @@ foreach a 1p 1n 2p 2n 3p 3n
   echo "held_lo_{$a}_v = $&lo"
   echo "held_hi_{$a}_v = $&hi"
   echo "gain_{$a} = $&g"
-  * --- half B of bit k (R rising: R9 at 610 ns ... R1 at 1090 ns), then half A (L rising: L9 at
-  * 640 ns ... L1 at 1120 ns): both steps span the same top voltages, from the top held at ~VCM
+  * --- leakage: 59 ns with no edge, top held at ~VCM ---
+  let va = v(top{$a})[floor(580.5e-9/dt + 0.5)]
+  let vb = v(top{$a})[floor(639.5e-9/dt + 0.5)]
+  let dv = 1000*(vb-va)
+  echo "drift_{$a}_mv = $&dv"
+  * --- half B of bit k (R rising: R9 at 640 ns ... R1 at 1600 ns), then half A (L rising: L9 at
+  * 700 ns ... L1 at 1660 ns) ---
   foreach k 9 8 7 6 5 4 3 2 1
-    let te = (610 + 60*(9-$k))*1e-9
+    let te = (640 + 120*(9-$k))*1e-9
     let va = v(top{$a})[floor((te - 0.5e-9)/dt + 0.5)]
-    let vb = v(top{$a})[floor((te + 28.5e-9)/dt + 0.5)]
+    let vb = v(top{$a})[floor((te + 58.5e-9)/dt + 0.5)]
     let dv = 1000*(vb-va)
     echo "sb_{$a}_{$k}_mv = $&dv"
-    let te = te + 30e-9
+    let te = te + 60e-9
     let va = v(top{$a})[floor((te - 0.5e-9)/dt + 0.5)]
-    let vb = v(top{$a})[floor((te + 28.5e-9)/dt + 0.5)]
+    let vb = v(top{$a})[floor((te + 58.5e-9)/dt + 0.5)]
     let dv = 1000*(vb-va)
     echo "sa_{$a}_{$k}_mv = $&dv"
   end
-  * --- trim unit i: TT0 at 1150 ns ... TT4 at 1270 ns ---
+  * --- trim unit i: TT0 at 1720 ns ... TT4 at 1960 ns ---
   foreach i 0 1 2 3 4
-    let te = (1150 + 30*$i)*1e-9
+    let te = (1720 + 60*$i)*1e-9
     let va = v(top{$a})[floor((te - 0.5e-9)/dt + 0.5)]
-    let vb = v(top{$a})[floor((te + 28.5e-9)/dt + 0.5)]
+    let vb = v(top{$a})[floor((te + 58.5e-9)/dt + 0.5)]
     let dv = 1000*(vb-va)
     echo "st_{$a}_{$i}_mv = $&dv"
   end
-  * --- node capacitance: 500 fC at 1300 ns ---
-  let va = v(top{$a})[floor(1299.5e-9/dt + 0.5)]
-  let vb = v(top{$a})[floor(1328.5e-9/dt + 0.5)]
+  * --- node capacitance: 500 fC at 2020 ns, C_tot = Q/dV ---
+  let va = v(top{$a})[floor(2019.5e-9/dt + 0.5)]
+  let vb = v(top{$a})[floor(2048.5e-9/dt + 0.5)]
   let ct = 1e15*500e-15/(vb-va)
   echo "ctot_{$a}_ff = $&ct"
 end

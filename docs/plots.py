@@ -32,6 +32,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from tester import measure as M  # noqa: E402
 from tester.iwave import FILE, WINDOW, WaveError, peak_ua, read_wrdata  # noqa: E402
 from tester.spice import FRAME, TCLK, TF0  # noqa: E402
 
@@ -78,19 +79,18 @@ def read_codes(path: str, least: int = 2) -> np.ndarray:
 def code_density(codes: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """DNL and INL (LSB) of a ramp's codes by code density: (inner codes, dnl, inl).
 
-    The lowest and highest codes hit collect the ramp beyond the range, so they are left out; each
-    inner code's width is its count over the inner codes' mean count, DNL = width - 1 (a missing
-    code reads -1). INL at code k is the sum of DNL from the first inner code to k: the error of
-    k's upper transition from the line through the inner codes' end transitions (so the
-    last inner code's reads 0).
+    The DNL is the model bench's own (tester.measure.dnl_code_density: the lowest and highest
+    codes hit are the ramp's partial ends and are left out; a code's width is its count over the
+    inner codes' mean). INL at code k is the sum of DNL from the first inner code to k: the error
+    of k's upper transition from the line through the inner codes' end transitions (so the last
+    inner code's reads 0).
     """
-    lo, hi = int(codes.min()), int(codes.max())
-    if hi - lo < 3:
-        raise PlotError(f"the ramp spans codes {lo}..{hi}: too few for a code density test")
-    inner = np.arange(lo + 1, hi)
-    hits = np.bincount(codes, minlength=CODES)[inner].astype(float)
-    dnl = hits / hits.mean() - 1.0
-    return inner, dnl, np.cumsum(dnl)
+    try:
+        _, dnl, lo, hi = M.dnl_code_density([int(c) for c in codes])
+    except M.MeasurementError as e:
+        raise PlotError(f"code density: {e}") from None
+    dnl = np.asarray(dnl)
+    return np.arange(lo, hi + 1), dnl, np.cumsum(dnl)
 
 
 def spectrum(codes: np.ndarray) -> tuple[np.ndarray, np.ndarray, int, float]:
@@ -98,7 +98,7 @@ def spectrum(codes: np.ndarray) -> tuple[np.ndarray, np.ndarray, int, float]:
 
     No window: the samples must hold a whole number of periods, so the signal is one bin (the
     largest but DC). dBFS: each bin's amplitude against a full-scale sine (CODES / 2 codes).
-    SNDR: the signal bin's power over that of every other bin but DC, up to fs/2."""
+    SNDR: tester.measure.sndr_db, the model bench's own (the signal bin against every other but DC)."""
     n = len(codes)
     if n < 16 or n % 2:
         raise PlotError(f"{n} samples: the spectrum needs an even number, at least 16")
@@ -109,10 +109,12 @@ def spectrum(codes: np.ndarray) -> tuple[np.ndarray, np.ndarray, int, float]:
     power = amp ** 2 / 2
     power[-1] = mag[-1] ** 2                               # and holds its power once
     k = int(np.argmax(power[1:])) + 1
-    rest = power[1:].sum() - power[k]
     if power[k] <= 0:
         raise PlotError("no signal in the samples: every code is the same")
-    sndr = 10 * math.log10(power[k] / rest) if rest > 0 else math.inf
+    try:                                                   # the model bench's own SNDR
+        sndr = M.sndr_db(codes.astype(float), k)["sndr_db"]
+    except M.MeasurementError as e:
+        raise PlotError(f"spectrum: {e}") from None
     with np.errstate(divide="ignore"):
         dbfs = 20 * np.log10(amp / (CODES / 2))
     return np.arange(len(amp)) * FS / n, dbfs, k, sndr

@@ -135,7 +135,31 @@ module gelrange_model #(
     if (noise_on == 0) begin
       kt_noise = 0; v_n = 0.0;
     end
+    // the SNDR budget's cases (tester/model.py --budget): one noise at a time, and an ideal DAC
+    if ($test$plusargs("no_ktc")) kt_noise = 0;
+    if ($test$plusargs("no_cmp_noise")) v_n = 0.0;
+    if ($test$plusargs("ideal_dac")) ideal_dac();
   end
+
+  // Each array's bit halves and trim units made exactly binary in its own mean unit, the node's
+  // total kept (the budget's case without DAC errors)
+  task ideal_dac;
+    real units, cu;
+    for (int a = 0; a < 6; a++) begin
+      units = 0.0; cu = 0.0;
+      for (int j = 1; j <= 9; j++) begin
+        cu += c_a[10 * a + j] + c_b[10 * a + j];
+        units += 2.0 * (1 << (j - 1));
+      end
+      for (int i = 0; i < 5; i++) begin cu += c_t[5 * a + i]; units += (1 << i); end
+      cu = cu / units;
+      for (int j = 1; j <= 9; j++) begin
+        c_a[10 * a + j] = cu * (1 << (j - 1));
+        c_b[10 * a + j] = cu * (1 << (j - 1));
+      end
+      for (int i = 0; i < 5; i++) c_t[5 * a + i] = cu * (1 << i);
+    end
+  endtask
 
   // ---------------------------------------------------------------- noise: seeded draws
   function automatic real gauss();

@@ -91,10 +91,11 @@ def main(argv: list[str]) -> int:
             built = pool.submit(TM.build_model, os.path.join(run, "model"), root, header, netlist,
                                 vref, temp, seed, False)
             pairs = run_staircase(run, vdd, vref, result.trim1, result.trim3)
+            for vd, code in pairs:
+                print(f"code_at_{vd*1e3:+.1f}mV = {-1 if code is None else code}")
+            print(f"inl_lsb = {M.inl_lsb([p[0] for p in pairs], [p[1] for p in pairs]):.3f}",
+                  flush=True)
             model, _ = built.result()
-        for vd, code in pairs:
-            print(f"code_at_{vd*1e3:+.1f}mV = {-1 if code is None else code}")
-        print(f"inl_lsb = {M.inl_lsb([p[0] for p in pairs], [p[1] for p in pairs]):.3f}")
         rows = model.levels("staircase", "rps", [p[0] for p in pairs], result.trim1, result.trim3)
         for (vd, _), row in zip(pairs, rows):
             print(f"model_code_at_{vd*1e3:+.1f}mV = {row[0]}")

@@ -266,6 +266,33 @@ def records(model: Model, trim1: int, trim3: int) -> dict[str, float]:
             "sfdr_db": s["sfdr_db"], "enob": s["enob"]}
 
 
+def budget(model: Model, trim1: int, trim3: int) -> dict[str, float]:
+    """What limits the SNDR: the sine again with one term taken out at a time. Each term's noise
+    power is the full run's less the run without it; with both noises off the rest is the
+    converter's static error, and with an ideal DAC as well, quantisation with the sampler's
+    error (tracking and charge injection)."""
+    vref = model.vref
+    amp = vref * 10 ** (SINE_DBFS / 20)
+    base = [f"+trim1={trim1}", f"+trim3={trim3}", "+mode=rps", f"+sine={SINE_N}",
+            f"+cycles={SINE_CYCLES}", f"+amp={amp}"]
+    cases = {"full": [], "no_cmp": ["+no_cmp_noise"], "no_ktc": ["+no_ktc"],
+             "static": ["+noise=0"], "ideal": ["+noise=0", "+ideal_dac"]}
+    with ThreadPoolExecutor(len(cases)) as pool:
+        runs = {k: pool.submit(model.run, f"budget_{k}", base + extra) for k, extra in cases.items()}
+        s = {k: M.sndr_db([r[0] for r in f.result()], SINE_CYCLES) for k, f in runs.items()}
+    power = {k: 10 ** (-v["sndr_db"] / 10) for k, v in s.items()}     # noise over signal
+    out = {f"budget_sndr_{k}_db": v["sndr_db"] for k, v in s.items()}
+    out["budget_sfdr_static_db"] = s["static"]["sfdr_db"]
+    terms = {"comparator_noise": power["full"] - power["no_cmp"],
+             "ktc": power["full"] - power["no_ktc"],
+             "dac_static": power["static"] - power["ideal"],
+             "quantisation_and_sampler": power["ideal"]}
+    total = sum(terms.values())
+    for k, v in terms.items():
+        out[f"budget_share_{k}_pct"] = 100 * v / total
+    return out
+
+
 def environment() -> tuple[str, str, str, str, float, float, int]:
     root = os.getcwd()
     run = os.environ.get("SIGNOFF_DIR") or root
@@ -289,10 +316,11 @@ def build_model(run: str, root: str, header: str, netlist: str, vref: float, tem
 
 
 def main(argv: list[str]) -> int:
-    """python3 -m tester.model [--old-mim]: --old-mim runs the model with the kit's older MIM
-    mismatch figure (no row; `make model-old-mim`)."""
-    if argv[1:] not in ([], ["--old-mim"]):
-        print("usage: python3 -m tester.model [--old-mim]", file=sys.stderr)
+    """python3 -m tester.model [--old-mim | --budget]: --old-mim runs the model with the kit's
+    older MIM mismatch figure (no row; `make model-old-mim`); --budget also prints what limits
+    the SNDR (no row; `make model-budget`)."""
+    if argv[1:] not in ([], ["--old-mim"], ["--budget"]):
+        print("usage: python3 -m tester.model [--old-mim | --budget]", file=sys.stderr)
         return 2
     try:
         root, run, header, netlist, vref, temp, seed = environment()
@@ -311,6 +339,9 @@ def main(argv: list[str]) -> int:
         print("\n".join(result.report()))
         for name, v in records(model, result.trim1, result.trim3).items():
             print(f"{name} = {v:.6g}")
+        if argv[1:] == ["--budget"]:
+            for name, v in budget(model, result.trim1, result.trim3).items():
+                print(f"{name} = {v:.6g}")
         return 0
     except (ModelError, SimulationError, M.MeasurementError, T.TrimError, KeyError, ValueError,
             OSError) as e:

@@ -354,3 +354,57 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   that depends on it); not diagnosed yet.
 - Now: PRESET_MASK back at 355 (the codes' figures of CI on commit 4540cf8 stand); the presets'
   error on the extracted array is in signoff/pending (preset_mask).
+
+## cdac_array: the merged halves drew one unit's mismatch after all (the `mf` fix was wrong)
+- Seen: the real-number model bench at tt (five mismatch samples, on the model_cdac bench's
+  figures of the six extracted arrays) read the halves A and B of one bit up to 0.4 % apart
+  (bit 8: 272.0 and 273.1 units of the LSB's unit), and its DNL reached 0.80 LSB at code 512 and
+  1.25 LSB near the upper range boundary; without mismatch the same bench reads the halves within
+  0.02 %. A plain ngspice deck with the header that signoff writes for a tt mismatch sample, six
+  seeds: a 256-unit instance written `m=256 mult=256` moves its capacitance per unit by about
+  0.02 % from seed to seed, `m=256 mf=256` by about 0.3 %, as one unit alone does.
+- Cause: the kit's model that signoff simulates (libs.tech/combined, models_capacitors.spice)
+  scales its mismatch as sw_mm_cmim / sqrt(wc lc mult) and reads no `mf`; the earlier entry
+  ("each half given the mismatch of one unit") measured the kit's other model files, which read
+  `mf`, and moved the generator from `mult` to `mf`. So from commit 4540cf8 every merged unit
+  group of the converter's drawn-array netlist (and the schematic's halves) drew the mismatch of
+  a single unit: sqrt(N) too much. The rows under mismatch then (gain_mismatch, three samples at
+  ss_cold) ran with the overstated draws.
+- Fix: cells/cdac_array.py and layout/cdac_array_units.py write `m=N mult=N`; the array's LVS
+  (KLayout and Magic DRC, netgen) is still clean (`signoff run signoff/cdac_array.toml --only
+  lvs,drc`). The model bench at tt then gave DNL 0.468 LSB and SNDR 57.9 to 58.0 dB over its
+  five samples (`signoff sim signoff/gelrange.toml model --corner tt`, this change).
+
+## model_cdac: a bit's two halves read 0.7 mV apart
+- Seen: the first version of the model's CDAC bench stepped every R (half B up) and then every L
+  (half A down): at tt it read bit 9's halves 283.4 and 284.1 mV, bit 8's 142.6 and 141.9, where
+  the array bench (cdac) reads them within 0.06 mV.
+- Cause: the top plate then rose from ~0.9 to ~1.45 V and fell back; the node's junctions (the
+  bootstrap's switch, the topsw) make its capacitance depend on the top voltage, so each half
+  was read at other voltages than its partner, and at voltages a conversion never reaches.
+- Fix: the bench samples a third level (VIN = 0.6 V) and steps each bit's halves in turn, half B
+  up then half A back down, so both span the same voltages from ~VCM: 284.106 and 284.054 mV.
+
+## Model DNL read through the model's noise
+- Seen: the same model (tt, mismatch sample 2 of `signoff sim signoff/gelrange.toml model
+  --corner tt`, both trim words 16) read by the same 10-hits-a-code ramp over -VREF..+VREF gives
+  DNL 0.664 LSB with its noise on (seed 7) and 0.468 LSB with it off.
+- Cause: a code's count is its width only for a noiseless ramp; the comparator's noise (0.35 mV
+  rms at tt, ~0.15 LSB) moves hits across each transition, and the largest of ~1000 such
+  scattered counts is what the test reports.
+- Fix: the ramp runs with the model's noise off (DNL is static: the transitions are the 50 %
+  points, which noise does not move); the sine keeps the noise, so the SNDR includes it.
+
+## The model counts a switch's incomplete tracking twice (open)
+- Seen: a tried planted fault, the sampling switch's main device typed w=1.6 for w=16 (about ten
+  times its on-resistance), made the model bench's trim stop at tt ("CDAC2: no transition above
+  code 943 within 1.25 LSB of +1.104 V"; `signoff sim ... model --corner tt --samples 2` on a
+  patched copy), so the dnl and sndr rows gave no value rather than a failing one: no catch.
+- Cause: the model takes the switch's charge injection from the sampled gain and pedestal that
+  bench model_cdac holds after its 94 ns of tracking, against what equation (1) predicts; that
+  difference also holds whatever tracking error the bench's switch leaves, and the model then
+  tracks through its own RC (tau from the bootstrap bench's on-resistance) as well. With the
+  product's switch the bench's tracking error is ~e^-11 of a step and neither term matters.
+- Now: the planted circuit fault for the model rows is the array's driver sizing instead
+  (tests/faults/cdac_driver_width.patch); the model bench would need the bench's own tracking
+  error taken out of the injection before it can judge a slow switch.
