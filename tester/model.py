@@ -114,16 +114,20 @@ def params_from(fig: dict[str, float], vref: float, temp_c: float) -> Params:
     Per array (model_cdac, TOP floating): a step dV of a unit group whose bottom moves by dVb is
     C dVb / C_T, so C = dV C_T / dVb (dVb = VREF for the bit halves, VCM = VREF/2 for a trim unit
     from VSS). C_T is the node's capacitance there, bench capacitor Cx included, so the model's
-    C_fix = C_T - Cx - the units. Sampling (NS = 1, TT = 0, then NS falls): equation (1) of the
+    C_fix = C_T - Cx - the units; each step has the top's leakage over its reading time (the
+    bench's drift) taken out. Sampling (NS = 1, TT = 0, then NS falls): equation (1) of the
     model predicts held = g Vin + C_A6 VREF / C_T with g = (C_T - C_A6 - C_B6) / C_T; what the
     bench holds beyond that is the switch's charge injection, q_inj0 + q_inj1 Vin."""
     p = Params(vref=vref, temp_k=temp_c + 273.15)
     cx = need(fig, "cx_ff") * 1e-15
     for a in ARRAYS:
         ct = need(fig, f"ctot_{a}_ff") * 1e-15
-        ca = [-need(fig, f"sa_{a}_{j}_mv") * 1e-3 * ct / vref for j in range(1, 10)]
-        cb = [need(fig, f"sb_{a}_{j}_mv") * 1e-3 * ct / vref for j in range(1, 10)]
-        ctr = [need(fig, f"st_{a}_{i}_mv") * 1e-3 * ct / (vref / 2) for i in range(5)]
+        # each step is read over the same 59 ns as the drift, the top's leakage with no edge:
+        # the step less the drift is the capacitors' own
+        drift = need(fig, f"drift_{a}_mv")
+        ca = [-(need(fig, f"sa_{a}_{j}_mv") - drift) * 1e-3 * ct / vref for j in range(1, 10)]
+        cb = [(need(fig, f"sb_{a}_{j}_mv") - drift) * 1e-3 * ct / vref for j in range(1, 10)]
+        ctr = [(need(fig, f"st_{a}_{i}_mv") - drift) * 1e-3 * ct / (vref / 2) for i in range(5)]
         for name, group in (("half A", ca), ("half B", cb), ("trim unit", ctr)):
             if min(group) <= 0:
                 raise ModelError(f"array {a}: a {name} step has the wrong sign")

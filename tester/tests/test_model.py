@@ -20,6 +20,7 @@ def made_figures(cu=5.5e-15, cfix=150e-15, cx=100e-15, q0=-2e-15, q1=0.5e-15):
     ct = cfix + cx + 2 * sum(halves) + sum(trims)
     for a in ARR:
         fig[f"ctot_{a}_ff"] = ct * 1e15
+        fig[f"drift_{a}_mv"] = 0.0
         for j in range(1, 10):
             fig[f"sb_{a}_{j}_mv"] = 1e3 * halves[j - 1] * VREF / ct
             fig[f"sa_{a}_{j}_mv"] = -1e3 * halves[j - 1] * VREF / ct
@@ -122,3 +123,23 @@ def test_older_mim_spreads_by_the_figures_ratio():
     a = TM.older_mim(TM.params_from(fig, VREF, 27.0), 5).c_a[1]
     b = TM.older_mim(TM.params_from(fig, VREF, 27.0), 5).c_a[1]
     assert a == b
+
+
+def test_params_take_the_drift_out_of_each_step():
+    """A leakage drift of -0.03 mV over the reading time adds to every step as read: half B reads
+    0.03 mV low and half A 0.03 mV high in magnitude; the capacitors come out as without it."""
+    fig, halves, trims = made_figures()
+    for a in ARR:
+        fig[f"drift_{a}_mv"] = -0.03
+        for j in range(1, 10):
+            fig[f"sb_{a}_{j}_mv"] -= 0.03
+            fig[f"sa_{a}_{j}_mv"] -= 0.03
+        for i in range(5):
+            fig[f"st_{a}_{i}_mv"] -= 0.03
+    p = TM.params_from(fig, VREF, 27.0)
+    assert p.c_a[0] == pytest.approx(halves, rel=1e-9)
+    assert p.c_b[5] == pytest.approx(halves, rel=1e-9)
+    assert p.c_t[2] == pytest.approx(trims, rel=1e-9)
+    del fig["drift_2p_mv"]
+    with pytest.raises(TM.ModelError):
+        TM.params_from(fig, VREF, 27.0)

@@ -18,8 +18,11 @@ schematic level with estimated loads on the wires between blocks; every transist
 specification (function, peak_ratio, analog_power, staircase_inl, gain_mismatch) is judged by
 `signoff run` in CI at its corners. One block is drawn: the CDAC array (layout/cdac_array.py), DRC
 and LVS clean, its matching judged on its extracted netlist in its own sign-off
-(signoff/cdac_array.toml), and every converter row simulates that extraction in all six places. The real-number
-model does not exist yet; signoff/pending lists everything open.
+(signoff/cdac_array.toml), and every converter row simulates that extraction in all six places. A real-number SystemVerilog
+model of the whole converter (model/gelrange_model.sv) runs the same controller RTL cycle by
+cycle, with every number taken from block benches at the corner and mismatch seed of its run; it
+gives the DNL and SNDR rows, agrees with the transistors on a 32-level staircase, and carries the
+controller's self-checking bench. signoff/pending lists everything open.
 
 ## Block diagram
 
@@ -57,11 +60,12 @@ controller timing").
 | extracted netlist | build/layout/cdac_array.spice (`make layout`: Magic's extraction through `signoff extract`, C only, reduced by layout/cdac_array_units.py: parallel MIM units merged, couplings under 1 fF to ground at both ends) | cdac_array only: every converter bench simulates it in all six places (signoff matches it to the schematic first); the array's own sign-off simulates Magic's netlist as it is |
 | controller RTL | rtl/gelrange_ctrl.sv | tested by tests/rtl (`make -C rtl test`) |
 | controller gate level | build/rtl/gelrange_ctrl.gl.v (Yosys, sky130_fd_sc_hd) | simulated in every converter bench through d_cosim; stock flow in flow/ |
-| real-number model | model/ | not built (signoff/pending, key model) |
+| real-number model | model/gelrange_model.sv (the analog blocks as charge equations, the controller's RTL inside), model/tb_model.sv (the tester's harness), tester/model.py (the command bench: block runs, parameters, trim, DNL, SNDR) | judged by the rows dnl, sndr (bench model) and model_agreement (bench staircase) in CI; the controller's bench around it (model/tb_ctrl_bench.sv, row ctrl_bench) |
 
 ## Results
 
-No figure comes from a model yet. "Extracted" figures simulate the drawn CDAC array's extraction
+"Model" figures come from the real-number model, whose numbers the model bench takes from block
+benches at the corner and mismatch seed of its run (datasheet, "The model"). "Extracted" figures simulate the drawn CDAC array's extraction
 (C only, reduced as the views table says) in all six places of the converter, with every other
 block at schematic level and estimated loads on the wires between blocks; they come from
 `.ci/run` on a clean clone of commit 4540cf8 (`signoff run -j 4 signoff/gelrange.toml` within it;
@@ -77,14 +81,16 @@ ff_hot.
 | function: the same at every corner (bench convert: three parts side by side, the first from power-up, the others from reset with settled references) | <= 3 LSB | 1.059 / 0.781 / 1.914 LSB; code margin at Vd = +/-VREF 10 / 13 / 7 codes (R3); every flag of the levels 35 mV either side of both boundaries right | 0.842 / 0.502 / 1.779 LSB; margin 17 / 18 / 16 codes |
 | peak_ratio: peak input current, conventional / RPS (bench peak: the larger of the RPS part, 16 conversions of a continuous sine, and the boundary part, 4 choices 5 mV before a crossing; references settled) | >= 2.0 (stretch 2.4) | 2.88 / 2.93 / 2.79, stretch met too: conventional 396 / 389 / 386 uA, RPS 137 / 133 / 138 uA; presets within 7.5 / 4.9 / 14.1 mV (signoff/pending, preset_mask) | 2.84 / 2.95 / 2.77: conventional 390 / 380 / 381 uA, RPS 137 / 129 / 138 uA; presets within 1.9 / 1.2 / 8.1 mV |
 | analog_power: VDDA and VREF at 1.8 V, 27 C, 1 MS/s (bench power, RPS, references settled) | <= 50 uW | 37.6 uW (VDDA 22.4, VREF 15.2; VDDD 3.1 apart) | 28.7 uW (VDDA 18.1, VREF 10.6; VDDD 0.8 apart) |
-| gain_mismatch: after trim, ss_cold, 3 mismatch samples (bench trim, 30 conversions a sample) | <= 0.5 LSB | 0.124 / 0.131 / 0.041 LSB for samples 1 / 2 / 3: the trim keeps both words at 16 (each half of the array draws the kit's mismatch of its unit count) | 0.041 / 0 / 0.053 LSB, with each MIM half drawing the mismatch of one unit (notes, design failures) |
+| gain_mismatch: after trim, ss_cold, 3 mismatch samples (bench trim, 30 conversions a sample) | <= 0.5 LSB | 0.124 / 0.131 / 0.041 LSB for samples 1 / 2 / 3: the trim keeps both words at 16 (each merged unit group of the array drew one unit's mismatch, sqrt(units) too much: notes, design failures, "the `mf` fix was wrong"; rerun by the CI of the change that mends it) | 0.041 / 0 / 0.053 LSB, with each MIM half drawing the mismatch of one unit (notes, design failures) |
 | staircase_inl: 32 levels after trim (bench staircase) | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB (nominal devices; the trim leaves both words at 16) | 0.645 / 0.839 / 1.161 LSB |
 | weight_dnl (signoff/cdac_array.toml): the drawn array alone, 5 mismatch samples | <= 0.9 LSB | 15 values from 0.252 to 0.466 LSB, the largest at ff_hot (Magic's netlist as it is): SIGNOFF PASS; by corner 0.306..0.397 / 0.252..0.352 / 0.382..0.466 in commit dea1c34's run | 0.008 without mismatch |
-| dnl, sndr, model_agreement (model) | 0.9 LSB, 54 dB, 1 LSB | no model yet: pending | |
+| dnl: largest \|DNL\| after trim, code density, 5 mismatch samples a corner (bench model) | <= 0.9 LSB | model: {DNL} | |
+| sndr: 467 kHz at -0.5 dBFS, 4096 coherent samples, 5 mismatch samples a corner (bench model) | >= 54 dB (stretch 57) | model: {SNDR} | |
+| model_agreement: the model against the transistors on the staircase's 32 levels after trim, tt | <= 1 LSB | extracted and model: 1 LSB, 23 of 32 codes equal (`signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113's circuits) | |
 | ctrl_reset: unknown outputs after reset, Icarus, gate level | 0 | 0 | 0 |
 | ctrl_route / ctrl_setup / ctrl_hold: stock flow, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / +0.27 / +0.09 ns | 0 / +0.27 / +0.09 ns |
-| ctrl_power (reported, no limit; OpenSTA's default activity, mostly the 32 MHz clock into the flops) | - | 531 uW | 531 uW |
-| ctrl_bench (self-checking bench around the model) | 0 failures | no model yet: pending | |
+| ctrl_power (reported, no limit; OpenSTA's default activity, mostly the 32 MHz clock into the flops) | - | 531 uW; from the activity of a VCD of 20 conversions in RPS mode on the flow's final netlist, 535 uW (`make ctrl-power-vcd`; both the larger of slow and fast) | 531 uW |
+| ctrl_bench (self-checking bench around the model: codes, READY, SL1/SL2, flushes, refreshes, mode changes, undecided range comparators, resets in mid-frame) | 0 failures | 0 failures in 827 checks over 58 frames (`signoff sim signoff/gelrange.toml ctrl_bench --corner tt`) | |
 
 Other figures (`signoff sim signoff/gelrange.toml BENCH --corner C`; these benches judge no row
 and were run on the schematic array, commit dea1c34, unless a line says otherwise; not rerun on

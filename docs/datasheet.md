@@ -1,12 +1,43 @@
-# Gelrange datasheet (first cut: CDAC arrays drawn and extracted, other blocks schematic)
+# Gelrange datasheet
 
-10-bit, 1 MS/s fully differential SAR ADC with Range Pre-selection Sampling, SKY130 hard macro.
-Every figure below names its bench and what it simulated: "extracted" runs hold the drawn CDAC
-array's extraction (C only) in all six places with the other blocks at schematic level and
-estimated loads on the wires between blocks (`.ci/run` on a clean clone of commit 4540cf8, or a
-`signoff sim` run that the line names); "schematic" runs hold the schematic array (commit
-dea1c34) and were not rerun on the extracted one. No figure comes from a model. The README's
-results table names the runs.
+10-bit, 1 MS/s fully differential SAR ADC hard macro in SKY130 for the baseband of a low-power
+radio receiver. Range Pre-selection Sampling (RPS) keeps three CDACs preset to the thirds of the
+input range and lets two range comparators choose, before each sample, the CDAC whose preset lies
+nearest the input: the baseband driver then charges the sampling capacitor through about a sixth
+of the range instead of a half, and its peak current falls by about three. Every CDAC converts the
+full range, so a wrong range choice costs input current, never the code.
+
+Every figure below names the run that made it and what it simulated:
+- "extracted": the whole converter with the drawn CDAC array's extraction (C only) in all six
+  places, the other blocks as schematic transistors with estimated loads on the wires between
+  blocks, the synthesised controller through d_cosim;
+- "schematic": the same with the schematic array, or a block's own bench on its schematic;
+- "model": the real-number model (model/gelrange_model.sv), whose every number comes from block
+  benches run at the same corner and mismatch seed (below, "The model").
+Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V,
+125 C, res and cap low); "a / b / c" lists tt / ss_cold / ff_hot. Runs named "CI on commit X"
+are `.ci/run` on a clean clone (`signoff run -j 4 signoff/gelrange.toml` within it); runs named
+by a `signoff sim` command were made on the commit they name.
+
+![layout of the CDAC array](cdac_array_layout.png)
+
+## The specification's rows
+
+| row | limit | figure (tt / ss_cold / ff_hot) | margin, worst | run |
+|---|---|---|---|---|
+| peak input current, conventional over RPS, full-scale sine near Nyquist, 1 kOhm a side | >= 2.0 (stretch 2.4) | 2.88 / 2.93 / 2.79 | 0.79 (stretch met) | peak, extracted, CI on commit 4540cf8 |
+| 32 DC levels after trim, largest distance from the endpoint line | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB | 0.19 LSB | staircase, extracted, CI on commit 4540cf8 (tt again, 1.258: `signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113's circuits) |
+| gain mismatch between the CDACs after trim, ss_cold, 3 fixed-seed mismatch samples | <= 0.5 LSB | 0.124 / 0.131 / 0.041 LSB (samples 1 / 2 / 3) | 0.37 LSB | trim, extracted, CI on commit 4540cf8; those samples drew each merged unit group's mismatch as one unit's (notes, design failures): rerun by CI on this text's commit |
+| largest \|DNL\| after trim, 5 fixed-seed mismatch samples a corner | <= 0.9 LSB | {DNL} | {DNL_MARGIN} | model, {MODEL_RUN} |
+| SNDR near Nyquist (467 kHz, -0.5 dBFS), 5 samples a corner | >= 54 dB (stretch 57) | {SNDR} | {SNDR_MARGIN} | model, {MODEL_RUN} |
+| analog power, VDDA and VREF, 1.8 V, 27 C, 1 MS/s | <= 50 uW | 37.6 uW (VDDA 22.4, VREF 15.2; VDDD 3.1 apart) | 12.4 uW | power, extracted, CI on commit 4540cf8 |
+| the model against the transistors, 32-level staircase after trim, tt | <= 1 LSB | 1 LSB (23 of 32 codes equal, 9 one apart) | 0 | staircase, extracted and model, `signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113's circuits |
+| function: DC levels from power-up, largest code error from the endpoint line | <= 3 LSB | 1.059 / 0.781 / 1.914 LSB | 1.09 LSB | convert, extracted, CI on commit 4540cf8 |
+| controller: self-checking bench around the model | 0 failures | 0 failures in 827 checks over 58 frames | - | ctrl_bench (Icarus, RTL inside the model) |
+| controller: reset, routing, slack at slow and fast with 5 % derate | 0 / 0 / >= 0 / >= 0 | 0 unknowns; 0 violations; setup +0.27 ns, hold +0.09 ns | - | ctrl_reset, ctrl_flow, CI on commit 4540cf8 |
+| controller power (reported, no limit) | - | 531 uW with OpenSTA's default activity; 535 uW with the activity of a VCD of 20 conversions | - | ctrl_flow; `make ctrl-power-vcd` (flow/power_vcd.sh), the larger of the slow and fast corners, both the flow's final netlist |
+
+What is not met or not built yet is listed in signoff/pending with its best figure.
 
 ## Pins
 
@@ -15,7 +46,7 @@ results table names the runs.
 | VINP, VINN | in | differential input, 0 to VREF each, common mode VREF/2 |
 | VREF | in | 1.2 V reference (the bench feeds it through 10 ohm); 36 pF MIM decoupling inside |
 | VDDA | supply | analog, 1.62 to 1.98 V |
-| VDDD | supply | controller and its output stages, same range as VDDA |
+| VDDD | supply | controller and its output stages: VDDD and VDDA are one supply on two pins (architecture plan, revision 4); the converter is not specified with them apart |
 | VSS | supply | ground |
 | CLK | in | 32 MHz, 32 cycles a conversion (1 MS/s) |
 | RST_N | in | active low; released synchronously; the first frame after release is a flush. In reset every CDAC's top plates and the comparator inputs are held at VCM |
@@ -26,48 +57,123 @@ results table names the runs.
 | READY | out | high for one CLK cycle (cycle 25 of the frame) when a new code is out |
 | SL1, SL2 | out | the CDAC that converted: SL1 CDAC1 (range 1, Vd > VREF/3), SL2 CDAC3 (range 3), neither CDAC2 |
 
-Timing, cycle by cycle: "Gelrange: block interfaces and controller timing", section "A conversion
-frame". Any change of RPS_EN, SEL1 or SEL2 costs one frame (a flush, READY low) in which all three
-CDACs are preset again. The trim words start no flush: change them in conventional mode or across
-a reset, never in RPS mode, where an idle CDAC would keep a preset up to ~17 mV off until its next
-preset (interface document, "trim").
+## Timing
 
-## Characteristics (tt / ss_cold / ff_hot)
+Cycle by cycle: "Gelrange: block interfaces and controller timing", section "A conversion frame".
+In short: the range comparators fire at rise c0 and the choice is registered at fall c0; the
+chosen CDAC tracks from fall c0 to fall c3 (94 ns, the sampling instant at fall c3); ten
+decisions from c5 to c24; CODE, READY and SL1/SL2 at rise c25; the converted CDAC is preset again
+in c26 to c30, and every eighth frame the two idle CDACs too. Any change of RPS_EN, SEL1 or SEL2
+costs one frame (a flush, READY low) in which all three CDACs are preset. The trim words start no
+flush: change them in conventional mode or across a reset, never in RPS mode, where an idle CDAC
+would keep a preset up to ~17 mV off until its next preset (interface document, "trim").
 
-| figure | value | bench, netlist |
+## Operating conditions
+
+| condition | min | typ | max |
+|---|---|---|---|
+| VDDA = VDDD (one supply on two pins) | 1.62 V | 1.8 V | 1.98 V |
+| VREF | - | 1.2 V | - |
+| temperature | -40 C | 27 C | 125 C |
+| CLK | - | 32 MHz | - |
+| conversion rate | - | 1 MS/s | - |
+| input, each side | 0 | - | VREF |
+| input common mode | - | VREF/2 | - |
+| source resistance of each input (the driver the rows are judged through) | - | 1 kOhm | - |
+
+Input common mode: the rows hold at VREF/2. Over VREF/2 +/- 50 mV the range comparator's threshold
+moves by about 100 mV (bench rngcmp; design review R19, open: signoff/pending), which costs input
+current near a boundary, never the code.
+
+## Characteristics
+
+| figure | value (tt / ss_cold / ff_hot) | bench, netlist |
 |---|---|---|
-| largest code error from the endpoint line, DC levels in both modes | 1.059 / 0.781 / 1.914 LSB (specification <= 3) | convert, extracted |
-| input range: codes of Vd = -VREF and +VREF | 11 and 1013 / 13 and 1010 / 7 and 1015: an over-range margin of 10 / 13 / 7 codes (design review R3) | convert, extracted |
-| peak input current from the 1 kohm driver, conventional and RPS, full-scale sine at 15/32 fs, and their ratio | 396 / 389 / 386 uA and 137 / 133 / 138 uA: ratio 2.88 / 2.93 / 2.79 (specification >= 2.0, stretch 2.4) | peak, extracted |
-| RPS presets: largest error of a CDAC's top plates against its preset before a range choice | 7.5 / 4.9 / 14.1 mV (PRESET_MASK 355, a third of the schematic array's node: signoff/pending, preset_mask) | peak, extracted |
-| input current after a flush or a refresh against a steady frame, DC input, input common mode VREF/2 - 50 mV / VREF/2 / VREF/2 + 50 mV, tt | +4.7 / -0.4 / +3.1 % (after a flush 88.2 / 63.6 / 95.6 uA, steady 84.2 / 64.1 / 92.7 uA) | refresh_lo, refresh_mid, refresh_hi, schematic |
-| analog power (VDDA + VREF), RPS, near-Nyquist sine, 1.8 V, 27 C | 37.6 uW (VDDA 22.4, VREF 15.2; VDDD 3.1 apart) (specification <= 50) | power, extracted |
-| linearity after trim: 32 DC levels, largest distance from the endpoint line | 1.258 / 1.032 / 1.806 LSB with nominal devices, both trim words at 16 (specification <= 2) | staircase, extracted |
-| gain mismatch between the CDACs after trim, ss_cold, 3 fixed-seed mismatch samples | 0.124 / 0.131 / 0.041 LSB (samples 1 / 2 / 3; specification <= 0.5): untrimmed the gains lie that close, and the trim keeps both words at 16 | trim, extracted |
-| wake-up: supply ramp to the first conversion from which codes and range flags are right | 8.2 / 9.2 / 5.2 us from the supply ramp (7.9 / 8.9 / 4.9 us from the reset's release); the codes are right from the first conversion, the range flags of inputs near a boundary from then on | wakeup, schematic |
-| controller power from the flow (default activity, the larger of slow and fast) | 531 uW | ctrl_flow |
-| gain trim step | -0.54 / -0.53 / -0.54 LSB at full scale | cdac_sample, schematic |
+| input range: codes of Vd = -VREF and +VREF | 11 and 1013 / 13 and 1010 / 7 and 1015: an over-range margin of 10 / 13 / 7 codes (design review R3) | convert, extracted, CI on commit 4540cf8 |
+| peak input current from the 1 kohm driver, conventional and RPS, full-scale sine at 15/32 fs | 396 / 389 / 386 uA and 137 / 133 / 138 uA | peak, extracted, CI on commit 4540cf8 |
+| RPS presets: largest error of a CDAC's top plates against its preset before a range choice | 7.5 / 4.9 / 14.1 mV (PRESET_MASK 355, a third of the schematic array's node: signoff/pending, preset_mask) | peak, extracted, CI on commit 4540cf8 |
+| input current after a flush or a refresh against a steady frame, DC input, input common mode VREF/2 - 50 mV / VREF/2 / VREF/2 + 50 mV, tt | +4.7 / -0.4 / +3.1 % | refresh_lo, refresh_mid, refresh_hi, schematic, commit dea1c34 |
+| wake-up: supply ramp to the first conversion from which codes and range flags are right | 8.2 / 9.2 / 5.2 us (7.9 / 8.9 / 4.9 us from the reset's release); codes right from the first conversion, the range flags of inputs within 35 mV of a boundary from then on; the presets' own settling is not part of this figure yet (design review R23) | wakeup, schematic, commit dea1c34 |
 | sampling switch on-resistance, worst over 0..1.2 V | 339 / 425 / 349 ohm | bootstrap, schematic |
-| comparator input noise, estimate from .noise | 0.35 / 0.25 / 0.50 mV rms | sarcmp_noise, schematic |
+| comparator input-referred noise, estimate from .noise (ngspice has no periodic noise analysis and its transients are silent) | 0.35 / 0.25 / 0.50 mV rms | sarcmp_noise, schematic |
 | comparator offset sigma, 10 mismatch samples at tt | 1.0 mV | sarcmp, schematic |
-| range threshold error, nominal, and its largest move over input common modes VREF/2 +/- 50 mV | 1.0 / 0.3 / 1.4 mV; 101.8 / 101.8 / 102.5 mV (design review R19, not mended: the threshold holds only at the common mode VREF/2) | rngcmp, schematic |
-| range threshold, 10 mismatch samples at tt | mean +4.9 mV, sigma 4.0 mV | rngcmp, schematic |
-| VCM buffer: power, phase margin, error before the next preset after a 2.15 pC flush at +/-50 mV of input common mode | 13.6 / 8.0 / 21.4 uW; 69 / 76 / 64 degrees; <= 0.14 / 1.24 / 0.04 mV | vcmbuf, schematic |
-| CDAC array, drawn: DNL from its bit weights, 5 mismatch samples | 15 values from 0.252 to 0.466 LSB over the three corners (specification <= 0.9) | cdac on Magic's extraction of the array alone (signoff/cdac_array.toml) |
+| range threshold error, nominal | 1.0 / 0.3 / 1.4 mV | rngcmp, schematic |
+| VCM buffer: power, phase margin | 13.6 / 8.0 / 21.4 uW; 69 / 76 / 64 degrees | vcmbuf, schematic |
+| CDAC array, drawn: DNL from its bit weights, 5 mismatch samples | 15 values from 0.252 to 0.466 LSB over the three corners | cdac on Magic's extraction of the array alone (signoff/cdac_array.toml), CI on commit 4540cf8 |
 | CDAC array, drawn: area, wiring | 31,381 um2 (233.4 x 134.4 um), 3,210 fF | signoff/cdac_array.toml |
-| simulation cost: one conversion at tt | ~32 CPU-s of transient (the convert bench's RPS part, extracted; 23 on the schematic array) | README, simulation cost |
 
-Input common mode: the rows above hold at VREF/2. Over VREF/2 +/- 50 mV the range comparator's
-threshold moves by about twice the offset (so a wrong range choice near a boundary costs input
-current, never the code); the VCM buffer is characterised there, and the refresh benches run the
-whole converter there.
+## Linearity and noise (model)
 
-Linearity and trim (benches staircase and trim in CI on commit 4540cf8, extracted): 32 DC levels
-after trim stay within 1.258 / 1.032 / 1.806 LSB of the endpoint line at tt / ss_cold / ff_hot
-with nominal devices (limit 2 LSB; 0.645 / 0.839 / 1.161 on the schematic array); the gain
-mismatch after trim at ss_cold in three fixed-seed mismatch samples is 0.124 / 0.131 / 0.041 LSB
-(limit 0.5 LSB): untrimmed the CDACs' gains already lie that close, and the trim keeps both
-words at 16. Block figures at six crossings of process, supply, temperature and passives beyond
-the three corners: the review table, "Crossings" (the ladder's VREF current, 2.07 uA, misses the
-plan's 2 uA at ss, 1.62 V, -40 C with res and cap low). Not characterised yet: DNL and SNDR (the
-model). signoff/pending lists each.
+![transfer, DNL and INL](plot_transfer.png)
+
+![spectrum near Nyquist](plot_spectrum.png)
+
+The plots are one model run at tt with nominal devices (`signoff sim signoff/gelrange.toml
+model_budget --corner tt --samples 0`, commit 53bd113): largest |DNL| 0.468 LSB, largest |INL|
+0.62 LSB, SNDR 57.98 dB, SFDR 71.0 dB, ENOB 9.34. The DNL comes from a code-density test: a ramp
+over -VREF..+VREF, 10 conversions a code, in RPS mode with the trimmed words and the model's noise
+off (DNL is static; with the noise on the same ramp reads 0.664 LSB at tt, the noise scattering
+single codes' counts: notes, design failures). The SNDR comes from 4096 coherent samples of a
+sine of 1913/4096 fs (467 kHz) at -0.5 dBFS with the noise on. The DNL's pattern, spikes every 64
+codes and an INL sawtooth, is the drawn array's: bit 6's halves are heavy by their switches'
+coupling onto TOP and bits 1 and 2 light by the netlist reduction (design review R21).
+
+What limits the SNDR (`make model-budget`: the sine again with one term taken out at a time, tt,
+nominal devices, the run above): quantisation with the sampler's error 45 % of the noise and
+distortion power (61.3 dB alone: the code gain of ~0.97 and the -0.5 dBFS cost 0.7 dB against an
+ideal 10-bit 62.0 dB), the DAC's static error 38 % (bit weights: 58.7 dB without the noise),
+the comparator's noise 17 % (58.7 dB without it), kT/C nothing measurable (-0.4 %, within the
+seed-to-seed scatter of one run against another: the node is ~6.3 pF, 26 uV rms a side).
+
+DNL under the kit's older MIM mismatch figure (design review R9; 2.8 %/sqrt(um2) where the models
+that signoff simulates draw 0.47: the model adds to each unit group a seeded draw of the
+difference): 0.567 to 0.762 LSB over 5 samples at tt, SNDR 56.9 to 57.4 dB (`signoff sim
+signoff/gelrange.toml model_old_mim --corner tt --samples 5`, commit 53bd113); limit 0.9. Not
+run at ss_cold and ff_hot (`make model-old-mim` runs all three).
+
+## The model
+
+model/gelrange_model.sv reads like its equations: each array's top-plate node holds a charge Q,
+its voltage is (Q + sum C_i Vb_i) / (C_fix + sum C_i) with every unit group's bottom plate at VREF,
+VSS, VCM or on TOP as the controller's outputs put it, Q is conserved while TOP floats, and the
+switches (tracking through the 1 kOhm source and the bootstrapped switch's R_on, the preset, the
+connection to the comparator's precharged node) set or share it. The main comparator compares
+the two comparator nodes with its offset and a seeded draw of its .noise estimate (an estimate:
+ngspice has no periodic noise analysis), the range comparators compare Vd with +/-VREF/3 plus
+their threshold error, and the sampling instant adds the switch's charge injection and a seeded
+kT/C draw. The controller is the product's RTL, rtl/gelrange_ctrl.sv, driving the model cycle by
+cycle. Its numbers come from block benches run by the model bench (tester/model.py) at the
+corner and seed of the run: model_cdac (the six arrays with their bootstraps, topsw and top wire:
+every bit half's and trim unit's step, node capacitance, sampled gain and pedestal), sarcmp
+(offset), sarcmp_noise (noise), rngcmp (threshold error), bootstrap (on-resistance).
+
+## Trim procedure
+
+tester/trim.py, as a tester runs it (the same code on the transistors and on the model): in
+conventional mode each CDAC converts fixed DC levels; two transitions near +/-0.92 VREF are
+bisected to 1/16 LSB and give each CDAC's gain; TRIM1 and TRIM3 are chosen together to minimise
+the largest gain difference between two CDACs (design review R10), written, and the moved CDACs
+measured again; the step a unit is measured from that verification and the words solved again
+(design review R14). 30 conversions when no word moves, up to 46 when both do. On the
+transistors the comparator is noiseless; the model's is not, so on the model each decision is
+the majority of three conversions (second review of the plan, case 3): 90 to 138 conversions,
+gain mismatch after trim 0.12 to 0.35 LSB at tt, {TRIM_SS} at ss_cold, 0.04 to 0.17 at ff_hot
+(5 samples each, {MODEL_RUN}). The trim has not yet moved a word on the transistors: with the
+kit's mismatch the CDACs' gains lie within 0.13 LSB untrimmed.
+
+## Input current
+
+![input current against time](plot_input_current.png)
+
+Bench iwave, extracted, tt (`signoff sim signoff/gelrange.toml iwave --corner tt`, commit
+5eee674's circuits with the bench added): the current of VINP's 1 kOhm over four conversions of a
+full-scale sine at 15/32 fs in each mode, 377 uA peak conventional and 125 uA RPS (the peak_ratio
+row's bench covers 16 conversions and a boundary part).
+
+## Simulation cost
+
+One conversion of the whole converter on the drawn array costs ~32 CPU-s of transient at tt
+(README, "Simulation cost"). The model bench at one corner and sample takes about 4 to 6 CPU-minutes: its five
+block benches (~3 CPU-min side by side), the trim on the model (90 to 138 conversions), a
+10,240-conversion ramp and a 4,096-conversion sine in Icarus (~7 ms a conversion). README,
+"Simulation cost", has each bench's time.

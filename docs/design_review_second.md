@@ -35,5 +35,11 @@ conversions; 1 in ngspice). A tester test runs it on a behavioural stand-in conv
 0.25 LSB rms noise and judges the true gain mismatch: with one conversion a decision some parts
 exceed 0.5 LSB or fail to bracket a transition, with 25 none does over 20 seeds.
 
-Still open: the same check on the real-number model with its comparator noise on, since the model
-is not built yet (signoff/pending, key model_noise_trim).
+On the real-number model, whose comparator makes its .noise estimate's noise (0.35 / 0.25 /
+0.50 mV rms at tt / ss_cold / ff_hot, about 0.15 LSB at tt), the model bench runs the same trim
+with three conversions a decision in every run: it bracketed every transition in the 15 runs
+of the three corners and five mismatch samples, with 90 to 138 conversions, and left a gain
+mismatch after trim of {TRIM_ALL} (`signoff sim signoff/gelrange.toml model --corner C`, the
+runs of the datasheet, model). Under the kit's older MIM mismatch figure (design review R9), five
+samples at tt left 0.17 to 0.58 LSB: one of them over the 0.5 of the transistors' row, with the
+model's noise and three conversions a decision (the row itself judges the noiseless transistors).

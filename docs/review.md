@@ -20,7 +20,7 @@ in the document "Gelrange design review: second round".
 | R6 | first use after reset or a mode change started from an unrelated state | peak bench prints `first_rps_ua`, the first conversion after the mode change, and the boundary part's frame 1 is the first after the reset's flush; convert starts from power-up | closed: `first_rps_ua` 57 / 51 / 61 uA, the boundary part's frame 1 110 / 108 / 108 uA at tt / ss_cold / ff_hot, against the conventional peak of 389 / 379 / 379 uA (`signoff sim signoff/gelrange.toml peak --corner C` at tt, ss_cold and ff_hot on the commit that holds this row, schematic); convert converts from power-up (its result in R2) |
 | R7 | boosted gate stressed 1.8 V oxide; bulk on VIN forward-biased | bootstrap bench prints `oxide_max_v` at every corner: every device of the cell is now thick oxide (g5v0d10v5), so no 1.8 V device is left to stress; the switch's bulk is VSS in every phase | closed: largest \|Vgs\|, \|Vgd\|, \|Vgb\| 3.07 / 2.95 / 3.20 V, all on 5 V devices, bottom plate Y no lower than -0.17 V, VIN draw at turn-on at most 22.5 uA (bench bootstrap, schematic, cells of commit 291a60b; figures in the cell's header) |
 | R8 | longer wires to CDAC1/3 on the top plates gave a systematic gain offset | topsw sits at each CDAC; the estimated wire loads in the top level put the long runs (120 fF for CDAC1 and CDAC3, 60 fF for CDAC2) on CMPP/CMPN, 15 fF on each top plate | closed by construction in netlist/gelrange.py; the gain effect is measured by the trim bench (below) |
-| R9 | the older reference model's capacitor mismatch fails DNL | model DNL with the older figure, by a make target | pending: the model is not built |
+| R9 | the older reference model's capacitor mismatch fails DNL | model DNL with the older figure, by a make target (`make model-old-mim`: bench model_old_mim, which adds to each unit group of the six arrays a seeded draw of the difference between the older figure, 2.8 %/sqrt(um2), and the 0.47 that the simulated models draw) | closed at tt: DNL 0.567 to 0.762 LSB over 5 mismatch samples (limit 0.9), SNDR 56.9 to 57.4 dB (`signoff sim signoff/gelrange.toml model_old_mim --corner tt --samples 5`, commit 53bd113, model); ss_cold and ff_hot not run (the make target runs them). With the simulated figure the same samples give 0.468 LSB. |
 | R10 | trim words rounded apart leave up to 0.73 LSB | tester tests with known gains in both orders (`test_swapped_order_gives_swapped_words`, `test_words_are_chosen_together`, `test_a_factor_of_two_in_the_error_is_seen`) | pass (pytest, in CI); joint choice leaves at most 1/3 LSB between any two CDACs over a grid of errors |
 | R11 | simulation budget; timing at typical capacitance | README records each bench's CPU time; timing benches of the blocks (cdac settling, bootstrap turn-on and Ron, comparator decision) run at ss_cold with cap high | CPU time per bench and corner, and of one conversion: README, "Simulation cost". At ss_cold (cap and res high): a 256-Cu half of cdac_array settles to 0.1 % in 15.1 ns (<= 20), the bootstrap turns on in 1.99 ns (<= 3), sarcmp decides 0.6 mV in 3.9 ns (block benches cdac, bootstrap, sarcmp, schematic). CI takes longer than the plan's 30 minutes (README): open |
 
@@ -95,6 +95,7 @@ applies to a copy of the project; it must turn a passing item into a failing one
 | fault | configuration | the slip | caught by | run |
 |---|---|---|---|---|
 | topsw_pmos_gate | signoff/gelrange.toml | the PMOS half of the TOPN-to-CMPN transmission gate in topsw takes CON on its gate instead of conb (a copy-and-paste slip) | function_tt (convert at tt; since this change the convert bench runs its three parts side by side, 9.3 us of simulated time the longest, where it ran 22.5 us in one deck) | `.ci/run`, each run of `signoff run signoff/gelrange.toml` |
+| cdac_driver_width | signoff/gelrange.toml | cells/cdac_array.py's driver-sizing rule gives the PMOS 6.0 um per 256 units (the factor of a 128-unit half) where its note asks for 12, so every half's pull-up to VREF is about half as strong; the fault's build types the array out and draws it again, so its layout still matches | dnl (the model bench: at ss_cold the model_cdac bench reads the halves B short, DNL 8.8 and 9.0 LSB and SNDR 38.9 dB for mismatch samples 1 and 2, against 0.47 at tt, where the halves still settle) | `signoff sim signoff/gelrange.toml model --corner ss_cold,tt --samples 2` on a patched copy with the same rule (its build by hand), commit 53bd113's tree with the first version of model_cdac; the CI run of this change plants it through `signoff run`. Two stronger slips tried first stopped the model's trim instead (a transition not bracketed), which gives no value and so no catch: the PMOS at 1.2 and 4.0 um per 256 units, and the sampling switch's width typed 1.6 for 16 (notes, design failures) |
 | code_not_reset | signoff/gelrange.toml | the reset branch of the controller's output register loses its line for the code, leaving CODE unknown from power-up until the first conversion ends | ctrl_reset | the same |
 | cdac_b5a_via_on_b6a | signoff/cdac_array.toml | in layout/cdac_array.py, the via2 under one unit of bit 5's half A (array column 30, row 7, the last before bit 6's half A) goes onto the next met2 track of the column, bit 6's half A's: the drawing stays DRC-clean and the script's unit count (of placed units, not of their wiring) still agrees, but half A of bit 5 holds 15 Cu and half A of bit 6 holds 33; the fault's build redraws the array in the copy | lvs:cdac_array: "XC6A is cap_mim_m3_1 area=72 in the schematic and area=74.25 in the layout; XC5A ... area=36 ... and area=33.75" (1 % tolerance on sizes) | `signoff run -j 3 signoff/cdac_array.toml`: SIGNOFF PASS, faults 1 of 1 caught. The same slip also fails weight_dnl: 1.217 and 1.205 LSB at tt for mismatch samples 1 and 2 against 0.328 and 0.329 for the clean array (`signoff sim signoff/cdac_array.toml cdac --corner tt --samples 2` on the extracted array of a copy with the patch applied; ss_cold and ff_hot not run on it) |
 

@@ -382,8 +382,25 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
 - Cause: the top plate then rose from ~0.9 to ~1.45 V and fell back; the node's junctions (the
   bootstrap's switch, the topsw) make its capacitance depend on the top voltage, so each half
   was read at other voltages than its partner, and at voltages a conversion never reaches.
-- Fix: the bench samples a third level (VIN = 0.6 V) and steps each bit's halves in turn, half B
-  up then half A back down, so both span the same voltages from ~VCM: 284.106 and 284.054 mV.
+- Fix: the bench steps each bit's halves in turn over the same voltages from ~VCM (bit 9's half
+  A first takes the top from the held ~0.88 V to ~VCM; then half B and half A of each lower bit
+  in turn; bit 9's half B last): 284.106 and 284.054 mV in the first such version.
+
+## model_cdac at ss_cold: bit 4's steps read short and scattered
+- Seen: at ss_cold the model bench's five mismatch samples read bit 4's halves from 0.95 to 1.05
+  of their expected weight, array by array, and the model's DNL reached 1.04 LSB (`signoff sim
+  signoff/gelrange.toml model --corner ss_cold`, steps read 28.5 ns after each edge).
+- Cause: the drawn array's bit-4 half B (a 0.42 um driver, the kit's floor, its 54 fF of MIM and
+  ~75 fF of extracted wiring) reaches only 95.1 % of VREF 28.5 ns after R4 at ss_cold (bits 3 and
+  5: 99.0 and 99.4 %), so the steps were read before they settled, by an amount that each
+  sample's devices set. Newton's tolerance was ruled out: reltol 1e-4 read bit 4's halves 8.70 and
+  8.77 mV at that spacing, against 8.66 and 8.77 at the default and 8.923 and 8.926 settled.
+- Fix: the bench reads each step 58.5 ns after its edge (the static weights); the model leaves
+  out that the converter's next decision, one clock cycle (31.25 ns) after a move, sees bit 4's
+  step still short at ss_cold. Read at 28.5 ns the model gave DNL 0.65 to 1.13 LSB over four
+  samples at ss_cold and stopped its trim on the fifth (a code wider than the bracket):
+  signoff/pending, model_dac_settling and cdac_bit4_settling.
+
 
 ## Model DNL read through the model's noise
 - Seen: the same model (tt, mismatch sample 2 of `signoff sim signoff/gelrange.toml model
