@@ -17,8 +17,8 @@
 #                 (design review R9): records DNL
 #   make model-budget    what limits the model's SNDR, at every corner (nominal devices)
 #   make ctrl-power-vcd  the controller's power from a VCD of a conversion run (after the flow)
-#   make plots    the datasheet's plots: the iwave bench at tt, the model bench at tt, then
-#                 docs/plots.py
+#   make plots    the datasheet's plots: the iwave bench at tt, the model (model_budget, nominal
+#                 devices) at tt, then docs/plots.py
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -97,11 +97,11 @@ ctrl-power-vcd: build
 
 plots: build layout
 	signoff sim signoff/gelrange.toml iwave --corner tt
-	signoff sim signoff/gelrange.toml model --corner tt --samples 0
+	signoff sim signoff/gelrange.toml model_budget --corner tt --samples 0
 	$(PYTHON) docs/plots.py --iwave build/signoff/gelrange.sim.iwave/spec/iwave/tt \
 	  --iwave-label "extracted CDAC arrays, other blocks schematic; tt; make plots (signoff sim ... iwave --corner tt)" \
-	  --model build/signoff/gelrange.sim.model/spec/model/tt/model \
-	  --model-label "tt, nominal devices; make plots (signoff sim ... model --corner tt --samples 0)" --out docs
+	  --model build/signoff/gelrange.sim.model_budget/spec/model_budget/tt/model \
+	  --model-label "tt, nominal devices; make plots (signoff sim ... model_budget --corner tt --samples 0)" --out docs
 
 # drawn blocks: the scripts write build/layout/CELL.gds (never committed); Magic extracts the
 # array (signoff extract, on the array's own configuration) and layout/cdac_array_units.py merges

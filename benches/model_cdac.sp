@@ -78,7 +78,8 @@
 * Cost: the converter's model rows run this deck at three corners and five samples. ngspice
 * chooses its own steps (largest 20 ns) with a truncation error 7 times tighter than its default
 * (trtol = 1) in place of a fixed small step, KLU as in the converter's fixture, and only the
-* six tops are saved. Against 0.05 ns steps: see .control.
+* six tops are saved. Against 0.05 ns steps: see .control. signoff sim under /usr/bin/time, on a
+* shared machine: 46, 50 and 49 CPU-s at tt, ss_cold and ff_hot; 90 for two mismatch samples.
 
 vdd vdd 0 {vdd}
 rdd vdd vdda 1
@@ -93,11 +94,12 @@ vcmp cmpx 0 {vref/2}
 * CON and PRS low throughout
 vlo lo 0 0
 * KLU: a fifth less CPU on the converter (benches/fixture.sp). trtol = 1 (default 7): see above.
-* reltol stays at its default: at ss_cold (nominal) reltol = 1e-4 moved no bit step by more than
-* 0.03 %, trim unit 0 by 0.067 % (0.35 uV), held levels by 0.026 mV and C_tot by 0.026 %, at
-* twice the Newton iterations (10,450 against 5,316). Bit 4's halves read 8.923 and 8.926 mV
-* with either; with the 30 ns spacing of an earlier version they read 8.66 and 8.77 mV at the
-* default and 8.70 and 8.77 at 1e-4: the spacing, not Newton's tolerance (above).
+* reltol stays at its default: at ss_cold (nominal; this sequence less its drift gap) reltol =
+* 1e-4 moved no bit step by more than 0.03 %, trim unit 0 by 0.067 % (0.35 uV), held levels by
+* 0.026 mV and C_tot by 0.026 %, at twice the Newton iterations (10,450 against 5,316). Bit 4's
+* halves read 8.923 and 8.926 mV with either; with the 30 ns spacing of an earlier version they
+* read 8.66 and 8.77 mV at the default and 8.70 and 8.77 at 1e-4: the spacing, not Newton's
+* tolerance (above).
 .option klu trtol=1
 
 * --- control waveforms: the complement of each line (ctldrv inverts) --------------------------
@@ -254,7 +256,10 @@ iq3n 0 top3n pwl(0 0 1820n 0 1821n 50u 1830n 50u 1831n 0)
 .control
 set num_threads=1
 save top1p top1n top2p top2n top3p top3n
-* Time steps: ngspice's own, at most 20 ns, trtol = 1. CHECK
+* Time steps: ngspice's own, at most 20 ns, trtol = 1. Against fixed 0.05 ns steps (default
+* trtol, 16 times the CPU) at tt, nominal: no step moved by more than 0.027 % (trim unit 0; bits
+* 2 to 9 within 0.007 %), the held levels by 0.038 mV (gain equal to six digits), C_tot by
+* 0.002 %. An earlier order of the same steps (after a third frame), at ss_cold: 0.03 %, 0.054 mV.
 * linearize puts the saved tops on the 0.5 ns grid of the tran step, on which every read time
 * falls (each read lies in a settled stretch, so the interpolation adds nothing).
 tran 0.5n 1940n 0 20n

@@ -36,7 +36,7 @@ sed 's/^module gelrange_ctrl *(/module gelrange_ctrl_gl (/' "$res/6_final.v" > "
 grep -q '^module gelrange_ctrl_gl (' "$work/gelrange_ctrl_gl.v" ||
     { echo "power_vcd: no module gelrange_ctrl in $res/6_final.v" >&2; exit 1; }
 printf '`timescale 1ns/1ps\n' > "$work/timescale.v"
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -Wno-timescale -s tb_power_vcd -o "$work/tb_power_vcd.vvp" \
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -Wno-timescale -I "$root/model" -s tb_power_vcd -o "$work/tb_power_vcd.vvp" \
     "$work/timescale.v" "$scl/primitives.v" "$scl/sky130_fd_sc_hd.v" "$work/timescale.v" \
     "$work/gelrange_ctrl_gl.v" model/gelrange_model.sv flow/tb_power_vcd.sv >&2 ||
     { echo "power_vcd: the build failed" >&2; exit 1; }

@@ -58,12 +58,7 @@ module tb_power_vcd;
   logic       rps_en = 1'b1, sel1 = 1'b0, sel2 = 1'b0;
   logic [4:0] trim1 = 5'd16, trim3 = 5'd16;
   real        vinp = 0.6, vinn = 0.6;
-  wire [9:0]  code;
-  wire        ready, sl1, sl2;
-
-  gelrange_model dut (.vinp(vinp), .vinn(vinn), .clk(clk), .rst_n(rst_n), .rps_en(rps_en),
-                      .sel1(sel1), .sel2(sel2), .trim1(trim1), .trim3(trim3),
-                      .code(code), .ready(ready), .sl1(sl1), .sl2(sl2));
+`include "model_dut.svh"
 
   always #(TCK / 2) clk = ~clk;
 

@@ -11,7 +11,7 @@ mkdir -p "$B"
 vvp_file=$B/tb_ctrl_bench.vvp
 log=$B/tb_ctrl_bench.log
 rm -f "$vvp_file" "$log"
-iverilog -g2012 -Wall -Wno-timescale -s tb_ctrl_bench -o "$vvp_file" \
+iverilog -g2012 -Wall -Wno-timescale -I model -s tb_ctrl_bench -o "$vvp_file" \
     model/tb_ctrl_bench.sv rtl/gelrange_ctrl.sv model/gelrange_model.sv >&2 ||
     { echo "ctrl_bench: the build failed" >&2; exit 1; }
 vvp -n "$vvp_file" > "$log" 2>&1 || { cat "$log" >&2; echo "ctrl_bench: vvp failed" >&2; exit 1; }

@@ -196,7 +196,8 @@ class Model:
         self.vvp = os.path.join(self.dir, "model.vvp")
         src = [os.path.join(root, p) for p in
                ("rtl/gelrange_ctrl.sv", "model/gelrange_model.sv", "model/tb_model.sv")]
-        done = subprocess.run(["iverilog", "-g2012", "-DMODEL_PARAMS", "-I", self.dir, "-s", "tb_model",
+        done = subprocess.run(["iverilog", "-g2012", "-DMODEL_PARAMS", "-I", self.dir, "-I",
+                               os.path.join(root, "model"), "-s", "tb_model",
                                "-o", self.vvp, *src], capture_output=True, text=True)
         if done.returncode:
             raise ModelError(f"iverilog: {done.stderr.strip() or done.stdout.strip()}")

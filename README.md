@@ -84,9 +84,9 @@ ff_hot.
 | gain_mismatch: after trim, ss_cold, 3 mismatch samples (bench trim, 30 conversions a sample) | <= 0.5 LSB | 0.124 / 0.131 / 0.041 LSB for samples 1 / 2 / 3: the trim keeps both words at 16 (each merged unit group of the array drew one unit's mismatch, sqrt(units) too much: notes, design failures, "the `mf` fix was wrong"; rerun by the CI of the change that mends it) | 0.041 / 0 / 0.053 LSB, with each MIM half drawing the mismatch of one unit (notes, design failures) |
 | staircase_inl: 32 levels after trim (bench staircase) | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB (nominal devices; the trim leaves both words at 16) | 0.645 / 0.839 / 1.161 LSB |
 | weight_dnl (signoff/cdac_array.toml): the drawn array alone, 5 mismatch samples | <= 0.9 LSB | 15 values from 0.252 to 0.466 LSB, the largest at ff_hot (Magic's netlist as it is): SIGNOFF PASS; by corner 0.306..0.397 / 0.252..0.352 / 0.382..0.466 in commit dea1c34's run | 0.008 without mismatch |
-| dnl: largest \|DNL\| after trim, code density, 5 mismatch samples a corner (bench model) | <= 0.9 LSB | model: {DNL} | |
-| sndr: 467 kHz at -0.5 dBFS, 4096 coherent samples, 5 mismatch samples a corner (bench model) | >= 54 dB (stretch 57) | model: {SNDR} | |
-| model_agreement: the model against the transistors on the staircase's 32 levels after trim, tt | <= 1 LSB | extracted and model: 1 LSB, 23 of 32 codes equal (`signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113's circuits) | |
+| dnl: largest \|DNL\| after trim, code density, 5 mismatch samples a corner (bench model) | <= 0.9 LSB | model: 0.468 / 0.358 / 0.579 LSB (the largest of each corner's five samples; the samples differ by under 0.001) | |
+| sndr: 467 kHz at -0.5 dBFS, 4096 coherent samples, 5 mismatch samples a corner (bench model) | >= 54 dB (stretch 57) | model: 57.82 / 58.61 / 56.34 dB (the lowest of five; up to 57.99 / 58.83 / 56.70) | |
+| model_agreement: the model against the transistors on the staircase's 32 levels after trim, tt | <= 1 LSB | extracted and model: 1 LSB, 23 of 32 codes equal (`signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113, whose model_cdac still read each step 28.5 ns after its edge) | |
 | ctrl_reset: unknown outputs after reset, Icarus, gate level | 0 | 0 | 0 |
 | ctrl_route / ctrl_setup / ctrl_hold: stock flow, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / +0.27 / +0.09 ns | 0 / +0.27 / +0.09 ns |
 | ctrl_power (reported, no limit; OpenSTA's default activity, mostly the 32 MHz clock into the flops) | - | 531 uW; from the activity of a VCD of 20 conversions in RPS mode on the flow's final netlist, 535 uW (`make ctrl-power-vcd`; both the larger of slow and fast) | 531 uW |
@@ -150,7 +150,11 @@ six crossings of records/crossings.toml (docs/review.md, "Crossings"); `make wak
 wake-up time at every corner; `make refresh` the input current after a flush and a refresh at
 three input common modes; `make layout` draws the array and extracts it (every converter bench
 needs it, and the targets that run them make it first); `make netlists` types the generated
-netlists out again.
+netlists out again. The model: `make model CORNER=C` runs its bench with the five mismatch
+samples, `make model-budget` prints what limits its SNDR at every corner, `make model-old-mim`
+its DNL under the kit's older MIM mismatch figure, `make plots` draws the datasheet's plots (the
+iwave bench and the model at tt, then docs/plots.py), and `make ctrl-power-vcd` the controller's
+power from a VCD of a conversion run (after the flow).
 
 ## Simulation cost
 
@@ -207,6 +211,21 @@ extracted array's wall times in CI follow the table:
 | cdac_array's sign-off (`signoff run -j 3`): 15 runs of the array's bench, DRC, LVS, the layout fault | - | 60 for all corners and samples (38 wall; 19 to 22 wall while ~20 other runs shared the machine) | | |
 | ctrl_flow | - | 4 (2.5 wall on 8 cores) | - | - |
 
+The real-number model's benches (this change; `/usr/bin/time` on `signoff sim`, several runs
+sharing the eight cores):
+
+| bench | what a run does | CPU and wall |
+|---|---|---|
+| model (rows dnl, sndr; 5 mismatch samples a corner) | five block benches side by side (model_cdac, sarcmp, sarcmp_noise, rngcmp, bootstrap), the trim on the model (90 to 138 conversions, one vvp each), a 10,240-conversion ramp and a 4,096-conversion sine side by side in Icarus | 1,617 to 1,661 CPU-s and 11.3 minutes wall for a corner's five samples, the three corners side by side (15 runs on eight cores); ~330 CPU-s a run |
+| model_cdac (within model) | the six arrays with their bootstraps and topsw, 1.94 us | 46 / 50 / 49 CPU-s at tt / ss_cold / ff_hot (nominal; two mismatch samples at tt, 90) |
+| staircase (rows staircase_inl, model_agreement) | the trim and 32 levels on transistors as before; the model's block benches beside them and its 32 levels after | about 35 minutes wall at tt while up to 25 other ngspice runs shared the eight cores (`signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113); CPU not measured |
+| model_budget, model_old_mim (no row; `make model-budget`, `make model-old-mim`) | the model bench, then five more sines (budget) | about one model run each |
+| ctrl_bench | 58 frames of the model in Icarus | ~1 CPU-s |
+| iwave (no row; `make plots`) | two 5.4 us decks of the whole converter side by side | 705 CPU-s, 6.1 minutes wall at tt |
+
+The model in Icarus costs 6 to 13 ms a conversion (the controller's RTL ~2.3 ms of it; the more
+the machine is shared, the more).
+
 A tester process (ngspice in pipe mode) holds ~0.94 GB at tt and ~0.71 GB at ss_cold, most of it
 the kit's model cards; it grew by ~60 MB a conversion until commit dea1c34 (notes, design failures).
 signoff counts a command bench as one core whatever it starts, so `make test` runs the converter's
@@ -239,9 +258,11 @@ failures).
 ## Repository
 
 cells/ leaf SPICE; netlist/ top level; layout/ the array's layout script and its plot; rtl/
-controller, synthesis, reset test; benches/ decks; tester/ the production-trim procedure, the
-measurements and the command benches, with tests; flow/ the controller through ORFS; signoff/ the
+controller, synthesis, reset test; model/ the real-number model, its tester harness and the
+controller's self-checking bench around it; benches/ decks; tester/ the production-trim
+procedure, the measurements and the command benches (the model bench among them), with tests; flow/ the controller through ORFS; signoff/ the
 sign-off configurations, the locked limits and the pending list; records/ the crossings'
 configuration, which CI does not run;
 tests/ the controller's testbenches and the planted faults; docs/ interface, review table,
-datasheet, the second design review, layout plot; notes/ design failures.
+datasheet, the second design review, the datasheet's plots and the script that draws them
+(docs/plots.py, with its tests); notes/ design failures.

@@ -28,10 +28,10 @@ by a `signoff sim` command were made on the commit they name.
 | peak input current, conventional over RPS, full-scale sine near Nyquist, 1 kOhm a side | >= 2.0 (stretch 2.4) | 2.88 / 2.93 / 2.79 | 0.79 (stretch met) | peak, extracted, CI on commit 4540cf8 |
 | 32 DC levels after trim, largest distance from the endpoint line | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB | 0.19 LSB | staircase, extracted, CI on commit 4540cf8 (tt again, 1.258: `signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113's circuits) |
 | gain mismatch between the CDACs after trim, ss_cold, 3 fixed-seed mismatch samples | <= 0.5 LSB | 0.124 / 0.131 / 0.041 LSB (samples 1 / 2 / 3) | 0.37 LSB | trim, extracted, CI on commit 4540cf8; those samples drew each merged unit group's mismatch as one unit's (notes, design failures): rerun by CI on this text's commit |
-| largest \|DNL\| after trim, 5 fixed-seed mismatch samples a corner | <= 0.9 LSB | {DNL} | {DNL_MARGIN} | model, {MODEL_RUN} |
-| SNDR near Nyquist (467 kHz, -0.5 dBFS), 5 samples a corner | >= 54 dB (stretch 57) | {SNDR} | {SNDR_MARGIN} | model, {MODEL_RUN} |
+| largest \|DNL\| after trim, 5 fixed-seed mismatch samples a corner | <= 0.9 LSB | 0.468 / 0.358 / 0.579 LSB (the largest of each corner's five samples; the samples differ by under 0.001) | 0.32 LSB | model, `signoff sim signoff/gelrange.toml model --corner C` (C = tt, ss_cold, ff_hot, three side by side), commit 9a249e4 |
+| SNDR near Nyquist (467 kHz, -0.5 dBFS), 5 samples a corner | >= 54 dB (stretch 57) | 57.82 / 58.61 / 56.34 dB (the lowest of five; up to 57.99 / 58.83 / 56.70) | 2.3 dB (stretch 57 missed at ff_hot) | model, `signoff sim signoff/gelrange.toml model --corner C` (C = tt, ss_cold, ff_hot, three side by side), commit 9a249e4 |
 | analog power, VDDA and VREF, 1.8 V, 27 C, 1 MS/s | <= 50 uW | 37.6 uW (VDDA 22.4, VREF 15.2; VDDD 3.1 apart) | 12.4 uW | power, extracted, CI on commit 4540cf8 |
-| the model against the transistors, 32-level staircase after trim, tt | <= 1 LSB | 1 LSB (23 of 32 codes equal, 9 one apart) | 0 | staircase, extracted and model, `signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113's circuits |
+| the model against the transistors, 32-level staircase after trim, tt | <= 1 LSB | 1 LSB (23 of 32 codes equal, 9 one apart) | 0 | staircase, extracted and model, `signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113 (its model_cdac still read each step 28.5 ns after its edge; at tt they settle well within that) |
 | function: DC levels from power-up, largest code error from the endpoint line | <= 3 LSB | 1.059 / 0.781 / 1.914 LSB | 1.09 LSB | convert, extracted, CI on commit 4540cf8 |
 | controller: self-checking bench around the model | 0 failures | 0 failures in 827 checks over 58 frames | - | ctrl_bench (Icarus, RTL inside the model) |
 | controller: reset, routing, slack at slow and fast with 5 % derate | 0 / 0 / >= 0 / >= 0 | 0 unknowns; 0 violations; setup +0.27 ns, hold +0.09 ns | - | ctrl_reset, ctrl_flow, CI on commit 4540cf8 |
@@ -156,9 +156,9 @@ the largest gain difference between two CDACs (design review R10), written, and 
 measured again; the step a unit is measured from that verification and the words solved again
 (design review R14). 30 conversions when no word moves, up to 46 when both do. On the
 transistors the comparator is noiseless; the model's is not, so on the model each decision is
-the majority of three conversions (second review of the plan, case 3): 90 to 138 conversions,
-gain mismatch after trim 0.12 to 0.35 LSB at tt, {TRIM_SS} at ss_cold, 0.04 to 0.17 at ff_hot
-(5 samples each, {MODEL_RUN}). The trim has not yet moved a word on the transistors: with the
+the majority of three conversions (second review of the plan, case 3): 90 conversions, no word
+moved, gain mismatch after trim 0.08 to 0.21 LSB at tt, 0.04 to 0.21 at ss_cold, 0 to 0.13 at
+ff_hot (5 samples each, `signoff sim signoff/gelrange.toml model --corner C` (C = tt, ss_cold, ff_hot, three side by side), commit 9a249e4). The trim has not yet moved a word on the transistors: with the
 kit's mismatch the CDACs' gains lie within 0.13 LSB untrimmed.
 
 ## Input current
@@ -173,7 +173,8 @@ row's bench covers 16 conversions and a boundary part).
 ## Simulation cost
 
 One conversion of the whole converter on the drawn array costs ~32 CPU-s of transient at tt
-(README, "Simulation cost"). The model bench at one corner and sample takes about 4 to 6 CPU-minutes: its five
-block benches (~3 CPU-min side by side), the trim on the model (90 to 138 conversions), a
-10,240-conversion ramp and a 4,096-conversion sine in Icarus (~7 ms a conversion). README,
-"Simulation cost", has each bench's time.
+(README, "Simulation cost"). The model bench at one corner and sample takes ~330 CPU-s (five samples at each of three corners
+side by side: 1,617 to 1,661 CPU-s a corner, 11.3 minutes wall): its five block benches side by
+side, the trim on the model (90 conversions, one vvp each), a 10,240-conversion ramp and a
+4,096-conversion sine in Icarus (6 to 13 ms a conversion). README, "Simulation cost", has each
+bench's time.

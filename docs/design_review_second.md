@@ -39,7 +39,7 @@ On the real-number model, whose comparator makes its .noise estimate's noise (0.
 0.50 mV rms at tt / ss_cold / ff_hot, about 0.15 LSB at tt), the model bench runs the same trim
 with three conversions a decision in every run: it bracketed every transition in the 15 runs
 of the three corners and five mismatch samples, with 90 to 138 conversions, and left a gain
-mismatch after trim of {TRIM_ALL} (`signoff sim signoff/gelrange.toml model --corner C`, the
+mismatch after trim of 0 to 0.21 LSB (0.08 to 0.21 at tt, 0.04 to 0.21 at ss_cold, 0 to 0.13 at ff_hot), every word at 16 (`signoff sim signoff/gelrange.toml model --corner C`, the
 runs of the datasheet, model). Under the kit's older MIM mismatch figure (design review R9), five
 samples at tt left 0.17 to 0.58 LSB: one of them over the 0.5 of the transistors' row, with the
 model's noise and three conversions a decision (the row itself judges the noiseless transistors).

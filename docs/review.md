@@ -95,7 +95,7 @@ applies to a copy of the project; it must turn a passing item into a failing one
 | fault | configuration | the slip | caught by | run |
 |---|---|---|---|---|
 | topsw_pmos_gate | signoff/gelrange.toml | the PMOS half of the TOPN-to-CMPN transmission gate in topsw takes CON on its gate instead of conb (a copy-and-paste slip) | function_tt (convert at tt; since this change the convert bench runs its three parts side by side, 9.3 us of simulated time the longest, where it ran 22.5 us in one deck) | `.ci/run`, each run of `signoff run signoff/gelrange.toml` |
-| cdac_driver_width | signoff/gelrange.toml | cells/cdac_array.py's driver-sizing rule gives the PMOS 6.0 um per 256 units (the factor of a 128-unit half) where its note asks for 12, so every half's pull-up to VREF is about half as strong; the fault's build types the array out and draws it again, so its layout still matches | dnl (the model bench: at ss_cold the model_cdac bench reads the halves B short, DNL 8.8 and 9.0 LSB and SNDR 38.9 dB for mismatch samples 1 and 2, against 0.47 at tt, where the halves still settle) | `signoff sim signoff/gelrange.toml model --corner ss_cold,tt --samples 2` on a patched copy with the same rule (its build by hand), commit 53bd113's tree with the first version of model_cdac; the CI run of this change plants it through `signoff run`. Two stronger slips tried first stopped the model's trim instead (a transition not bracketed), which gives no value and so no catch: the PMOS at 1.2 and 4.0 um per 256 units, and the sampling switch's width typed 1.6 for 16 (notes, design failures) |
+| cdac_driver_width | signoff/gelrange.toml | cells/cdac_array.py's driver-sizing rule gives the PMOS the NMOS's factor, 3.0 um per 256 units, where its note asks for 12, so every half's pull-up to VREF is about four times weaker; the fault's build types the array out and draws it again, so its layout still matches | dnl (bench model): at ss_cold the model_cdac bench reads the halves B short even 58.5 ns after their edges: DNL 2.32 and 4.88 LSB and SNDR 42.8 and 42.7 dB for mismatch samples 1 and 2, the trim still done (words 10 to 20) | `signoff sim signoff/gelrange.toml model --corner ss_cold --samples 2` on a copy of the tree with the patch applied and its build run by hand, with the model_cdac of commit 9a249e4; tt and ff_hot not run on it; the CI run of this change plants it through `signoff run`, which judges all three corners. Tried first and dropped: the PMOS at 1.2 um per 256 units (the model's trim stopped: a transition not bracketed, so no value and no catch), at 4.0 (the same at ss_cold), at 6.0 (caught at ss_cold while model_cdac read the steps 28.5 ns after their edges; not tried with the settled reads), and the sampling switch's width typed 1.6 for 16 (the trim stopped; notes, design failures) |
 | code_not_reset | signoff/gelrange.toml | the reset branch of the controller's output register loses its line for the code, leaving CODE unknown from power-up until the first conversion ends | ctrl_reset | the same |
 | cdac_b5a_via_on_b6a | signoff/cdac_array.toml | in layout/cdac_array.py, the via2 under one unit of bit 5's half A (array column 30, row 7, the last before bit 6's half A) goes onto the next met2 track of the column, bit 6's half A's: the drawing stays DRC-clean and the script's unit count (of placed units, not of their wiring) still agrees, but half A of bit 5 holds 15 Cu and half A of bit 6 holds 33; the fault's build redraws the array in the copy | lvs:cdac_array: "XC6A is cap_mim_m3_1 area=72 in the schematic and area=74.25 in the layout; XC5A ... area=36 ... and area=33.75" (1 % tolerance on sizes) | `signoff run -j 3 signoff/cdac_array.toml`: SIGNOFF PASS, faults 1 of 1 caught. The same slip also fails weight_dnl: 1.217 and 1.205 LSB at tt for mismatch samples 1 and 2 against 0.328 and 0.329 for the clean array (`signoff sim signoff/cdac_array.toml cdac --corner tt --samples 2` on the extracted array of a copy with the patch applied; ss_cold and ff_hot not run on it) |
 
