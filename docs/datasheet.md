@@ -33,9 +33,9 @@ by a `signoff sim` command were made on the commit they name.
 | analog power, VDDA and VREF, 1.8 V, 27 C, 1 MS/s | <= 50 uW | 37.6 uW (VDDA 22.4, VREF 15.2; VDDD 3.1 apart) | 12.4 uW | power, extracted, CI on commit 4540cf8 |
 | the model against the transistors, 32-level staircase after trim, tt | <= 1 LSB | 1 LSB (23 of 32 codes equal, 9 one apart) | 0 | staircase, extracted and model, `signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113 (its model_cdac still read each step 28.5 ns after its edge; at tt they settle well within that) |
 | function: DC levels from power-up, largest code error from the endpoint line | <= 3 LSB | 1.059 / 0.781 / 1.914 LSB | 1.09 LSB | convert, extracted, CI on commit 4540cf8 |
-| controller: self-checking bench around the model | 0 failures | 0 failures in 827 checks over 58 frames | - | ctrl_bench (Icarus, RTL inside the model) |
+| controller: self-checking bench around the model | 0 failures | 0 failures in 827 checks over 58 frames | - | ctrl_bench (Icarus, the controller's RTL inside the model): `sh model/ctrl_bench.sh`, commit 16f1044 |
 | controller: reset, routing, slack at slow and fast with 5 % derate | 0 / 0 / >= 0 / >= 0 | 0 unknowns; 0 violations; setup +0.27 ns, hold +0.09 ns | - | ctrl_reset, ctrl_flow, CI on commit 4540cf8 |
-| controller power (reported, no limit) | - | 531 uW with OpenSTA's default activity; 535 uW with the activity of a VCD of 20 conversions | - | ctrl_flow; `make ctrl-power-vcd` (flow/power_vcd.sh), the larger of the slow and fast corners, both the flow's final netlist |
+| controller power (reported, no limit) | - | 531 uW with OpenSTA's default activity; 535 uW with the activity of a VCD of 20 conversions | - | ctrl_flow; `make ctrl-power-vcd` (flow/power_vcd.sh, run once on the flow's result; the controller has not changed since commit 4540cf8), the larger of the slow and fast corners, both on the flow's final netlist |
 
 What is not met or not built yet is listed in signoff/pending with its best figure.
 
@@ -109,7 +109,8 @@ current near a boundary, never the code.
 ![spectrum near Nyquist](plot_spectrum.png)
 
 The plots are one model run at tt with nominal devices (`signoff sim signoff/gelrange.toml
-model_budget --corner tt --samples 0`, commit 53bd113): largest |DNL| 0.468 LSB, largest |INL|
+model_budget --corner tt --samples 0`, commit 53bd113, whose model_cdac still read each step
+28.5 ns after its edge; at tt the steps settle well within that): largest |DNL| 0.468 LSB, largest |INL|
 0.62 LSB, SNDR 57.98 dB, SFDR 71.0 dB, ENOB 9.34. The DNL comes from a code-density test: a ramp
 over -VREF..+VREF, 10 conversions a code, in RPS mode with the trimmed words and the model's noise
 off (DNL is static; with the noise on the same ramp reads 0.664 LSB at tt, the noise scattering
@@ -123,7 +124,10 @@ nominal devices, the run above): quantisation with the sampler's error 45 % of t
 distortion power (61.3 dB alone: the code gain of ~0.97 and the -0.5 dBFS cost 0.7 dB against an
 ideal 10-bit 62.0 dB), the DAC's static error 38 % (bit weights: 58.7 dB without the noise),
 the comparator's noise 17 % (58.7 dB without it), kT/C nothing measurable (-0.4 %, within the
-seed-to-seed scatter of one run against another: the node is ~6.3 pF, 26 uV rms a side).
+seed-to-seed scatter of one run against another: the node is ~6.3 pF, 26 uV rms a side). Over
+the corners the comparator's noise estimate sets the order: 0.25 / 0.35 / 0.50 mV rms at ss_cold /
+tt / ff_hot, and the SNDR rows' lowest samples 58.61 / 57.82 / 56.34 dB; the stretch row's 57 dB
+is missed at ff_hot only.
 
 DNL under the kit's older MIM mismatch figure (design review R9; 2.8 %/sqrt(um2) where the models
 that signoff simulates draw 0.47: the model adds to each unit group a seeded draw of the
