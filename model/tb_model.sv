@@ -9,6 +9,8 @@
 //   +levels=FILE          one DC level a conversion (changed at the fall of READY, as the tester does)
 //   +ramp=N +vlo=V +vhi=V N conversions of a ramp from vlo to vhi, continuous in time
 //   +sine=N +cycles=M +amp=A   N conversions of A sin(2 pi M t / (N us)): coherent sampling
+//   with +first=K +total=T, the N conversions are K .. K+N-1 of a record of T (the ramp and the
+//   sine run over T conversions, and this run starts at the K-th): a long record in segments
 //
 // The input is a continuous function of time, set whenever the model reads it; the model tracks
 // it through its source resistance. Frame 0 after reset is a flush (READY low); the run ends after N
@@ -27,7 +29,7 @@ module tb_model;
   always #(TCK / 2) clk = ~clk;
 
   string mode, out_name, levels_name;
-  int    n = 0, count = 0, fout, fin, w1, w3, kind = 0, cycles = 1, r;
+  int    n = 0, count = 0, fout, fin, w1, w3, kind = 0, cycles = 1, r, first = 0, total = 0;
   real   cm = 0.6, vlo = -1.2, vhi = 1.2, amp = 1.0, vd = 0.0, t0 = 0.0;
   real   lev [$];
 
@@ -61,6 +63,12 @@ module tb_model;
       r = $value$plusargs("amp=%f", amp);
     end
     if (kind == 0 || n <= 0) begin $display("tb_model: error: no stimulus"); $fatal(1); end
+    if (!$value$plusargs("first=%d", first)) first = 0;
+    if (!$value$plusargs("total=%d", total)) total = n;
+    if (first < 0 || first + n > total) begin
+      $display("tb_model: error: conversions %0d..%0d of a record of %0d", first, first + n - 1, total);
+      $fatal(1);
+    end
     fout = $fopen(out_name, "w");
     if (fout == 0) begin $display("tb_model: error: cannot write %s", out_name); $fatal(1); end
     // reset released between edges (rising edges at (n + 1/2) TCK); frame 0 (the flush) starts
@@ -70,14 +78,14 @@ module tb_model;
     t0 = $realtime + 3.25 * TCK + 32 * TCK;   // rise c0 of frame 1, the first conversion
   end
 
-  // the input: a continuous function of time (ns), t = 0 at c0 of the first conversion, set
+  // the input: a continuous function of time (ns), t = 0 at c0 of the record's first conversion, set
   // whenever the model reads it (its event need_input)
   always @(dut.need_input) begin : set_input
     real t;
-    t = $realtime - t0;
+    t = $realtime - t0 + first * 32 * TCK;
     case (kind)
-      2: vd = vlo + (vhi - vlo) * t / (n * 32 * TCK);
-      3: vd = amp * $sin(6.283185307179586 * cycles * t / (n * 32 * TCK));
+      2: vd = vlo + (vhi - vlo) * t / (total * 32 * TCK);
+      3: vd = amp * $sin(6.283185307179586 * cycles * t / (total * 32 * TCK));
       default: ;
     endcase
     vinp = cm + vd / 2.0;

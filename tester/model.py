@@ -23,6 +23,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
@@ -37,6 +38,7 @@ V_LO, V_HI = 0.3, 0.9                             # model_cdac's two sampled inp
 SINE_N, SINE_CYCLES = 4096, 1913                  # 1913 / 4096 fs = 0.467 fs, coprime with N
 SINE_DBFS = -0.5
 HITS_PER_CODE = 10                                # ramp: 0.1 LSB a hit
+PARTS = 4                                         # runs side by side for each long record
 # The comparator node, each side: the estimated wire of the top level (netlist/gelrange.py,
 # 3 x 100 fF) and the comparator's and three topsw's inputs (~150 fF, an estimate). It only scales
 # the comparator's offset and noise back to the top plates (by ~7 %).
@@ -202,13 +204,29 @@ class Model:
         if done.returncode:
             raise ModelError(f"iverilog: {done.stderr.strip() or done.stdout.strip()}")
         self.runs = 0
+        self.lock = threading.Lock()
+
+    def record(self, name: str, args: list[str], n: int, parts: int) -> list[tuple[int, int, int]]:
+        """A record of n conversions (the ramp's or the sine's) in `parts` runs side by side, each
+        from reset, run k converting the k-th part of the same continuous stimulus."""
+        size = -(-n // parts)
+        spans = [(k * size, min(size, n - k * size)) for k in range(parts) if k * size < n]
+        with ThreadPoolExecutor(len(spans)) as pool:
+            done = pool.map(lambda span: self.run(f"{name}_{span[0]}", args + [
+                f"+first={span[0]}", f"+total={n}", f"+{name}={span[1]}"]), spans)
+            rows = [row for part in done for row in part]
+        if len(rows) != n:
+            raise ModelError(f"model record {name}: {len(rows)} codes for {n}")
+        return rows
 
     def run(self, name: str, args: list[str]) -> list[tuple[int, int, int]]:
-        """One run: its `code sl1 sl2` lines."""
-        self.runs += 1
+        """One run: its `code sl1 sl2` lines. Runs may go side by side (threads); each has a
+        seed of its own."""
+        with self.lock:
+            self.runs += 1
+            seed = self.seed * 100003 + self.runs
         out = os.path.join(self.dir, f"{name}.txt")
-        done = subprocess.run(["vvp", "-n", self.vvp, f"+out={out}",
-                               f"+seed={self.seed * 100003 + self.runs}", *args],
+        done = subprocess.run(["vvp", "-n", self.vvp, f"+out={out}", f"+seed={seed}", *args],
                               capture_output=True, text=True, cwd=self.dir)
         if done.returncode or "conversions = " not in done.stdout:
             raise ModelError(f"model run {name}: {(done.stdout + done.stderr).strip()[-400:]}")
@@ -255,11 +273,12 @@ def records(model: Model, trim1: int, trim3: int) -> dict[str, float]:
     with ThreadPoolExecutor(2) as pool:
         # DNL is a static figure (its transitions are the 50 % points, which noise leaves where
         # they are): the ramp runs with the model's noise off, so that each code's hits are its
-        # width and not a count scattered by noise; the sine keeps the noise
-        ramp = pool.submit(model.run, "ramp", words + [f"+ramp={n_ramp}", f"+vlo={-vref}",
-                                                       f"+vhi={vref}", "+noise=0"])
-        sine = pool.submit(model.run, "sine", words + [f"+sine={SINE_N}", f"+cycles={SINE_CYCLES}",
-                                                       f"+amp={amp}"])
+        # width and not a count scattered by noise; the sine keeps the noise. Each record runs in
+        # PARTS runs side by side (the model costs ~7 ms a conversion in Icarus)
+        ramp = pool.submit(model.record, "ramp", words + [f"+vlo={-vref}", f"+vhi={vref}",
+                                                          "+noise=0"], n_ramp, PARTS)
+        sine = pool.submit(model.record, "sine", words + [f"+cycles={SINE_CYCLES}", f"+amp={amp}"],
+                           SINE_N, PARTS)
         ramp_rows, sine_rows = ramp.result(), sine.result()
     dnl, _, lo, hi = M.dnl_code_density([r[0] for r in ramp_rows])
     with open(os.path.join(model.dir, "ramp_codes.txt"), "w") as f:

@@ -143,3 +143,20 @@ def test_params_take_the_drift_out_of_each_step():
     del fig["drift_2p_mv"]
     with pytest.raises(TM.ModelError):
         TM.params_from(fig, VREF, 27.0)
+
+
+def test_a_record_in_parts_is_the_record_in_one(tmp_path):
+    """The ramp of 40 conversions in 4 runs side by side gives the codes of one run of 40 (noise
+    off: the model is then deterministic); a part that overruns the record fails."""
+    fig, _, _ = made_figures(q0=0.0, q1=0.0)
+    p = TM.params_from(fig, VREF, 27.0)
+    p.kt_noise, p.v_n = 0, 0.0
+    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    m = TM.Model(str(tmp_path), root, p, seed=1)
+    args = ["+mode=rps", "+trim1=16", "+trim3=16", "+vlo=-1.1", "+vhi=1.1", "+noise=0"]
+    whole = m.run("whole", args + ["+ramp=40"])
+    parts = m.record("ramp", args, 40, 4)
+    assert [r[0] for r in parts] == [r[0] for r in whole]
+    assert whole[0][0] < 100 and whole[-1][0] > 900            # it is a ramp, low to high
+    with pytest.raises(TM.ModelError):
+        m.run("over", args + ["+ramp=20", "+first=30", "+total=40"])

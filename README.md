@@ -221,7 +221,7 @@ sharing the eight cores):
 | staircase (rows staircase_inl, model_agreement) | the trim and 32 levels on transistors as before; the model's block benches beside them and its 32 levels after | about 35 minutes wall at tt while up to 25 other ngspice runs shared the eight cores (`signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113); CPU not measured |
 | model_budget, model_old_mim (no row; `make model-budget`, `make model-old-mim`) | the model bench, then five more sines (budget) | about one model run each |
 | ctrl_bench | 58 frames of the model in Icarus | ~1 CPU-s |
-| iwave (no row; `make plots`) | two 5.4 us decks of the whole converter side by side | 705 CPU-s, 6.1 minutes wall at tt |
+| iwave (no row; `make plots`) | two 5.4 us decks of the whole converter side by side | 705 CPU-s, 6.1 minutes wall at tt while the model's benches ran beside it (`signoff sim signoff/gelrange.toml iwave --corner tt`, commit 5eee674's circuits) |
 
 The model in Icarus costs 6 to 13 ms a conversion (the controller's RTL ~2.3 ms of it; the more
 the machine is shared, the more).
