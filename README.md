@@ -216,7 +216,7 @@ sharing the eight cores):
 
 | bench | what a run does | CPU and wall |
 |---|---|---|
-| model (rows dnl, sndr; 5 mismatch samples a corner) | five block benches side by side (model_cdac, sarcmp, sarcmp_noise, rngcmp, bootstrap), the trim on the model (90 to 138 conversions, one vvp each), a 10,240-conversion ramp and a 4,096-conversion sine side by side in Icarus | 1,617 to 1,661 CPU-s and 11.3 minutes wall for a corner's five samples, the three corners side by side (15 runs on eight cores); ~330 CPU-s a run |
+| model (rows dnl, sndr; 5 mismatch samples a corner) | five block benches side by side (model_cdac, sarcmp, sarcmp_noise, rngcmp, bootstrap), the trim on the model (90 to 138 conversions, one vvp each), a 10,240-conversion ramp and a 4,096-conversion sine in Icarus, each in four runs side by side (since commit 9b66fe8; the CPU figures were measured with one run each) | 1,617 to 1,661 CPU-s and 11.3 minutes wall for a corner's five samples, the three corners side by side (15 runs on eight cores); ~330 CPU-s a run |
 | model_cdac (within model) | the six arrays with their bootstraps and topsw, 1.94 us | 46 / 50 / 49 CPU-s at tt / ss_cold / ff_hot (nominal; two mismatch samples at tt, 90) |
 | staircase (rows staircase_inl, model_agreement) | the trim and 32 levels on transistors as before; the model's block benches beside them and its 32 levels after | about 35 minutes wall at tt while up to 25 other ngspice runs shared the eight cores (`signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113); CPU not measured |
 | model_budget, model_old_mim (no row; `make model-budget`, `make model-old-mim`) | the model bench, then five more sines (budget) | about one model run each |

@@ -180,5 +180,6 @@ One conversion of the whole converter on the drawn array costs ~32 CPU-s of tran
 (README, "Simulation cost"). The model bench at one corner and sample takes ~330 CPU-s (five samples at each of three corners
 side by side: 1,617 to 1,661 CPU-s a corner, 11.3 minutes wall): its five block benches side by
 side, the trim on the model (90 conversions, one vvp each), a 10,240-conversion ramp and a
-4,096-conversion sine in Icarus (6 to 13 ms a conversion). README, "Simulation cost", has each
+4,096-conversion sine in Icarus (6 to 13 ms a conversion), each in four runs side by side since
+commit 9b66fe8 (the same codes; the figures above were measured with one run each). README, "Simulation cost", has each
 bench's time.
