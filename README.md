@@ -86,7 +86,7 @@ ff_hot.
 | weight_dnl (signoff/cdac_array.toml): the drawn array alone, 5 mismatch samples | <= 0.9 LSB | 15 values from 0.252 to 0.466 LSB, the largest at ff_hot (Magic's netlist as it is): SIGNOFF PASS; by corner 0.306..0.397 / 0.252..0.352 / 0.382..0.466 in commit dea1c34's run | 0.008 without mismatch |
 | dnl: largest \|DNL\| after trim, code density, 5 mismatch samples a corner (bench model) | <= 0.9 LSB | model: 0.468 / 0.358 / 0.579 LSB (the largest of each corner's five samples; the samples differ by under 0.001) | |
 | sndr: 467 kHz at -0.5 dBFS, 4096 coherent samples, 5 mismatch samples a corner (bench model) | >= 54 dB (stretch 57) | model: 57.82 / 58.61 / 56.34 dB (the lowest of five; up to 57.99 / 58.83 / 56.70) | |
-| model_agreement: the model against the transistors on the staircase's 32 levels after trim, tt | <= 1 LSB | extracted and model: 1 LSB, 23 of 32 codes equal (`signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113, whose model_cdac still read each step 28.5 ns after its edge) | |
+| model_agreement: the model against the transistors on the staircase's 32 levels after trim, tt | <= 1 LSB | extracted and model: 1 LSB, 24 of 32 codes equal, the transistors' staircase 1.258 LSB as before (`.ci/run` on a clean clone of commit 16f1044, its staircase at tt) | |
 | ctrl_reset: unknown outputs after reset, Icarus, gate level | 0 | 0 | 0 |
 | ctrl_route / ctrl_setup / ctrl_hold: stock flow, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / +0.27 / +0.09 ns | 0 / +0.27 / +0.09 ns |
 | ctrl_power (reported, no limit; OpenSTA's default activity, mostly the 32 MHz clock into the flops) | - | 531 uW; from the activity of a VCD of 20 conversions in RPS mode on the flow's final netlist, 535 uW (`make ctrl-power-vcd`; both the larger of slow and fast) | 531 uW |
@@ -251,6 +251,18 @@ row in it; it is 27 minutes over.
 Commit e660ff0 (the circuits, logic and benches of 4540cf8 again, with this text's pending list):
 59 minutes (3,522 s), rc 0, every row's figure equal to 4540cf8's, the two configurations' verdicts
 and faults as there; nothing else ran on the machine.
+Commit 16f1044 (the model, its bench and rows, the planted fault of the model rows, the MIM
+mismatch mended; the model's long records still one run each, which commit 9b66fe8 splits into
+four side by side): `.ci/run` on a clean clone with an empty HOME was started at 08:54 while
+other runs of this change shared the machine, and had not ended when the session had to stop, so
+its time is not known. By 10:16 it had passed pytest (90 tests), the controller's testbenches
+(RTL and gate level), the array's sign-off (SIGNOFF PASS, its spec 503 s), and in the converter's
+sign-off it had run convert (1.059 / 0.781 / 1.914 LSB, margins 10 / 13 / 7 codes), peak (2.88 /
+2.93 / 2.79) and the staircase at tt (1.258 LSB, model_diff_lsb 1): the figures of commit
+4540cf8's CI. The rest (staircase at ss_cold and ff_hot, trim, power, the 15 model runs, the
+controller's benches, the three planted faults) had not reported. The added work is about 15
+model runs of ~330 CPU-s each in the converter's run and 15 more, one bench at a time, in the
+planted fault of the dnl row.
 In CI on commit 55bfdf5 (PRESET_MASK 360) the staircase at ff_hot printed 2.419 LSB, over its
 limit; that run was stopped before its verdict and the change taken back (notes, design
 failures).
