@@ -27,11 +27,11 @@ by a `signoff sim` command were made on the commit they name.
 |---|---|---|---|---|
 | peak input current, conventional over RPS, full-scale sine near Nyquist, 1 kOhm a side | >= 2.0 (stretch 2.4) | 2.88 / 2.93 / 2.79 | 0.79 (stretch met) | peak, extracted, CI on commit 4540cf8 |
 | 32 DC levels after trim, largest distance from the endpoint line | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB | 0.19 LSB | staircase, extracted, CI on commit 4540cf8 (tt again, 1.258: `.ci/run` on a clean clone of commit 16f1044) |
-| gain mismatch between the CDACs after trim, ss_cold, 3 fixed-seed mismatch samples | <= 0.5 LSB | 0.124 / 0.131 / 0.041 LSB (samples 1 / 2 / 3) | 0.37 LSB | trim, extracted, CI on commit 4540cf8; those samples drew each merged unit group's mismatch as one unit's (notes, design failures): rerun by CI on this text's commit |
+| gain mismatch between the CDACs after trim, ss_cold, 3 fixed-seed mismatch samples | <= 0.5 LSB | 0.041 / 0.048 LSB (samples 1 / 2; sample 3 had not reported when the run was cut short), both words at 16 | 0.45 LSB | trim, extracted, `.ci/run` on a clean clone of commit 16f1044, whose merged unit groups draw their mismatch by `mult` (CI on commit 4540cf8, with one unit's mismatch on each group: 0.124 / 0.131 / 0.041) |
 | largest \|DNL\| after trim, 5 fixed-seed mismatch samples a corner | <= 0.9 LSB | 0.468 / 0.358 / 0.579 LSB (the largest of each corner's five samples; the samples differ by under 0.001) | 0.32 LSB | model, `signoff sim signoff/gelrange.toml model --corner C` (C = tt, ss_cold, ff_hot, three side by side), commit 9a249e4 |
 | SNDR near Nyquist (467 kHz, -0.5 dBFS), 5 samples a corner | >= 54 dB (stretch 57) | 57.82 / 58.61 / 56.34 dB (the lowest of five; up to 57.99 / 58.83 / 56.70) | 2.3 dB (stretch 57 missed at ff_hot) | model, `signoff sim signoff/gelrange.toml model --corner C` (C = tt, ss_cold, ff_hot, three side by side), commit 9a249e4 |
 | analog power, VDDA and VREF, 1.8 V, 27 C, 1 MS/s | <= 50 uW | 37.6 uW (VDDA 22.4, VREF 15.2; VDDD 3.1 apart) | 12.4 uW | power, extracted, CI on commit 4540cf8 |
-| the model against the transistors, 32-level staircase after trim, tt | <= 1 LSB | 1 LSB (24 of 32 codes equal, 8 one apart) | 0 | staircase, extracted and model, `.ci/run` on a clean clone of commit 16f1044 (its staircase at tt; the same with 23 equal on commit 53bd113) |
+| the model against the transistors, 32-level staircase after trim, tt | <= 1 LSB | 1 LSB (24 of 32 codes equal, 8 one apart); 2 LSB at ss_cold, where no row judges it (signoff/pending, model_dac_settling) | 0 | staircase, extracted and model, `.ci/run` on a clean clone of commit 16f1044 (its staircase at tt and ss_cold; 1 LSB with 23 equal at tt on commit 53bd113) |
 | function: DC levels from power-up, largest code error from the endpoint line | <= 3 LSB | 1.059 / 0.781 / 1.914 LSB | 1.09 LSB | convert, extracted, CI on commit 4540cf8 |
 | controller: self-checking bench around the model | 0 failures | 0 failures in 827 checks over 58 frames | - | ctrl_bench (Icarus, the controller's RTL inside the model): `sh model/ctrl_bench.sh`, commit 16f1044 |
 | controller: reset, routing, slack at slow and fast with 5 % derate | 0 / 0 / >= 0 / >= 0 | 0 unknowns; 0 violations; setup +0.27 ns, hold +0.09 ns | - | ctrl_reset, ctrl_flow, CI on commit 4540cf8 |
