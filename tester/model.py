@@ -3,9 +3,10 @@
 At signoff's corner and mismatch sample it (1) runs the block benches that the model takes its
 numbers from, side by side, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: model_cdac (the six
 arrays with their bootstraps and topsw: bit weights, trim units, node capacitance, sampled gain
-and pedestal), sarcmp (the comparator's offset), sarcmp_noise (its input-referred noise, an
-estimate from .noise: ngspice has no periodic noise analysis), rngcmp (the range threshold's
-error) and bootstrap (its on-resistance); (2) writes them as the model's parameters
+and pedestal), model_sarcmp (the comparator's offset: bench sarcmp's circuit and offset search
+alone), sarcmp_noise (its input-referred noise, an estimate from .noise: ngspice has no periodic
+noise analysis), model_rngcmp (the range threshold's error: bench rngcmp's circuit and threshold
+search alone) and bootstrap (its on-resistance); (2) writes them as the model's parameters
 (model_params.svh in the run folder) and compiles model/gelrange_model.sv with the controller
 rtl/gelrange_ctrl.sv and the bench model/tb_model.sv in Icarus; (3) runs the production trim
 (tester/trim.py) on the model, then a ramp for the code-density DNL and a coherent near-Nyquist
@@ -24,6 +25,7 @@ import re
 import subprocess
 import sys
 import threading
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
@@ -31,14 +33,14 @@ from tester import measure as M
 from tester import trim as T
 from tester.spice import ERROR, SimulationError, run_decks
 
-BLOCKS = ["model_cdac", "sarcmp", "sarcmp_noise", "rngcmp", "bootstrap"]
+BLOCKS = ["model_cdac", "model_sarcmp", "sarcmp_noise", "model_rngcmp", "bootstrap"]
 ARRAYS = ["1p", "1n", "2p", "2n", "3p", "3n"]     # array a = 2 (k - 1) + side, as in the model
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*) = ([-+0-9.eE]+|nan|inf)\s*$")
 V_LO, V_HI = 0.3, 0.9                             # model_cdac's two sampled inputs, volts
 SINE_N, SINE_CYCLES = 4096, 1913                  # 1913 / 4096 fs = 0.467 fs, coprime with N
 SINE_DBFS = -0.5
 HITS_PER_CODE = 10                                # ramp: 0.1 LSB a hit
-PARTS = 4                                         # runs side by side for each long record
+PARTS = 8                                         # runs side by side for each long record
 # The comparator node, each side: the estimated wire of the top level (netlist/gelrange.py,
 # 3 x 100 fF) and the comparator's and three topsw's inputs (~150 fF, an estimate). It only scales
 # the comparator's offset and noise back to the top plates (by ~7 %).
@@ -221,10 +223,11 @@ class Model:
 
     def run(self, name: str, args: list[str]) -> list[tuple[int, int, int]]:
         """One run: its `code sl1 sl2` lines. Runs may go side by side (threads); each has a
-        seed of its own."""
+        seed of its own, from the sample's seed and the run's name (never from the order in
+        which threads start, so that a run repeats exactly)."""
         with self.lock:
             self.runs += 1
-            seed = self.seed * 100003 + self.runs
+        seed = (self.seed * 100003 + zlib.crc32(name.encode())) % 2 ** 31
         out = os.path.join(self.dir, f"{name}.txt")
         done = subprocess.run(["vvp", "-n", self.vvp, f"+out={out}", f"+seed={seed}", *args],
                               capture_output=True, text=True, cwd=self.dir)
@@ -274,7 +277,7 @@ def records(model: Model, trim1: int, trim3: int) -> dict[str, float]:
         # DNL is a static figure (its transitions are the 50 % points, which noise leaves where
         # they are): the ramp runs with the model's noise off, so that each code's hits are its
         # width and not a count scattered by noise; the sine keeps the noise. Each record runs in
-        # PARTS runs side by side (the model costs ~7 ms a conversion in Icarus)
+        # PARTS runs side by side (the model costs ~6 ms a conversion in Icarus)
         ramp = pool.submit(model.record, "ramp", words + [f"+vlo={-vref}", f"+vhi={vref}",
                                                           "+noise=0"], n_ramp, PARTS)
         sine = pool.submit(model.record, "sine", words + [f"+cycles={SINE_CYCLES}", f"+amp={amp}"],

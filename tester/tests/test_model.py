@@ -160,3 +160,20 @@ def test_a_record_in_parts_is_the_record_in_one(tmp_path):
     assert whole[0][0] < 100 and whole[-1][0] > 900            # it is a ramp, low to high
     with pytest.raises(TM.ModelError):
         m.run("over", args + ["+ramp=20", "+first=30", "+total=40"])
+
+
+def test_a_noisy_record_repeats_and_its_seed_follows_the_sample(tmp_path):
+    """With noise on, a record in parts side by side gives the same codes when run again (each
+    part's seed comes from its name, not from the order in which its thread starts), and
+    another sample's seed gives other codes."""
+    fig, _, _ = made_figures()
+    p = TM.params_from(fig, VREF, 27.0)
+    p.v_n = 2e-3                                   # ~1 LSB of comparator noise: codes scatter
+    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    args = ["+mode=rps", "+trim1=16", "+trim3=16", "+vlo=-0.05", "+vhi=0.05"]
+    m = TM.Model(str(tmp_path / "a"), root, p, seed=3)
+    first = [r[0] for r in m.record("ramp", args, 48, 8)]
+    again = [r[0] for r in m.record("ramp", args, 48, 8)]
+    other = [r[0] for r in TM.Model(str(tmp_path / "b"), root, p, seed=4).record("ramp", args, 48, 8)]
+    assert first == again
+    assert first != other
