@@ -85,18 +85,30 @@ def _bisect(conv: Converter, cdac: int, code: int, lo: float, hi: float, bisecti
 
 
 def find_transition(conv: Converter, cdac: int, v_start: float, bisections: int = 4,
-                    repeats: int = 1, width_lsb: float = 1.25) -> Transition:
-    """The first transition above v_start: read the code there, then bisect over width_lsb."""
+                    repeats: int = 1, width_lsb: float = 1.25, moves: int = 2) -> Transition:
+    """The first transition above v_start: read the code there, then bisect over width_lsb.
+
+    When no decision comes out above the code, one decision at the bracket's top tells a
+    transition in its last cell from one beyond it; beyond it, the bracket moves up one width, at
+    most `moves` times. A code read one high at v_start (a noisy comparator, where v_start lies
+    near a transition) puts the transition above it more than a code's width above v_start, so a
+    fixed bracket would stop the procedure on a converter that works."""
     lsb = 2.0 * conv.vref / 1024.0
     codes = sorted(conv.convert(cdac, v_start) for _ in range(repeats))
     code = codes[len(codes) // 2]
-    top = v_start + width_lsb * lsb
-    lo, hi = _bisect(conv, cdac, code, v_start, top, bisections, repeats)
-    if hi == top:
-        # no decision came out above: the transition may lie beyond the bracket
-        raise TrimError(f"CDAC{cdac}: no transition above code {code} within {width_lsb} LSB of "
-                        f"{v_start:+.5f} V (a code wider than the bracket)")
-    return Transition(code, 0.5 * (lo + hi), repeats * (1 + bisections))
+    count = repeats
+    bottom, top = v_start, v_start + width_lsb * lsb
+    for _ in range(moves + 1):
+        lo, hi = _bisect(conv, cdac, code, bottom, top, bisections, repeats)
+        count += repeats * bisections
+        if hi != top:
+            return Transition(code, 0.5 * (lo + hi), count)
+        count += repeats
+        if _above(conv, cdac, top, code, repeats):
+            return Transition(code, 0.5 * (lo + hi), count)
+        bottom, top = top, top + width_lsb * lsb
+    raise TrimError(f"CDAC{cdac}: no transition above code {code} within "
+                    f"{(moves + 1) * width_lsb} LSB of {v_start:+.5f} V (a code wider than that)")
 
 
 def refine_transition(conv: Converter, cdac: int, code: int, v_guess: float, bisections: int = 4,

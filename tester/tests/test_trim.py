@@ -59,21 +59,50 @@ def _true_worst(c):
 
 
 def test_noisy_comparator_needs_repeats():
-    # 0.25 LSB rms of comparator noise, the architecture's budget; the true mismatch is judged
+    # 0.25 LSB rms of comparator noise, the architecture's budget, and twice it; the true
+    # mismatch is judged. At the budget single conversions used to stop the procedure on a start
+    # code read one high (a TrimError in some of these seeds); since the first bracket moves up
+    # when it holds no transition, they no longer do, and the cost of single conversions shows
+    # at twice the budget as trims that leave more than 0.5 LSB
     gains = (0.97 + 1.3 / 512, 0.97, 0.97 - 2.9 / 512)
-    bad_single = bad_rep = 0
-    for seed in range(20):
-        c = StandIn(gains, noise_lsb=0.25, seed=seed)
-        try:
-            T.trim(c, repeats=1)
-            bad_single += _true_worst(c) > 0.5
-        except T.TrimError:
-            bad_single += 1
-        c = StandIn(gains, noise_lsb=0.25, seed=seed)
-        T.trim(c, repeats=25)
-        bad_rep += _true_worst(c) > 0.5
-    assert bad_rep == 0
-    assert bad_single > 0
+    for noise, want_bad_single in ((0.25, False), (0.5, True)):
+        bad_single = bad_rep = 0
+        for seed in range(20):
+            c = StandIn(gains, noise_lsb=noise, seed=seed)
+            try:
+                T.trim(c, repeats=1)
+                bad_single += _true_worst(c) > 0.5
+            except T.TrimError:
+                bad_single += 1
+            c = StandIn(gains, noise_lsb=noise, seed=seed)
+            T.trim(c, repeats=25)
+            bad_rep += _true_worst(c) > 0.5
+        assert bad_rep == 0
+        assert (bad_single > 0) == want_bad_single
+
+
+def test_start_code_read_high_moves_the_bracket():
+    """The code at the start level read one high: the transition above it lies 1 to 2 LSB up,
+    beyond the first bracket; the bracket moves and finds it where it is."""
+    class ReadHighOnce(StandIn):
+        first = True
+
+        def convert(self, cdac, vd):
+            code = super().convert(cdac, vd)
+            if self.first:
+                self.first = False
+                return code + 1
+            return code
+
+    lsb = 2 * 1.2 / 1024
+    v0 = 0.3 + 0.1 * lsb                 # just above the transition 639 -> 640 (gain 1, offset 0)
+    conv = ReadHighOnce((1.0, 1.0, 1.0))
+    t = T.find_transition(conv, 1, v0)
+    assert t.conversions == conv.count
+    assert t.code == 641                     # the code read, one above the true 640
+    assert t.vd == pytest.approx(0.3 + 2 * lsb, abs=0.1 * lsb)   # 641 -> 642: two LSB above 0.3 V
+    with pytest.raises(T.TrimError):           # a code wider than three brackets still fails
+        T.find_transition(ReadHighOnce((1.0, 1.0, 1.0)), 1, v0, moves=0)
 
 
 def test_transition_outside_bracket_fails():

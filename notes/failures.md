@@ -425,3 +425,23 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
 - Now: the planted circuit fault for the model rows is the array's driver sizing instead
   (tests/faults/cdac_driver_width.patch); the model bench would need the bench's own tracking
   error taken out of the injection before it can judge a slow switch.
+
+## tester: the trim stopped on the model at ss_cold and ff_hot, sample 2
+- Seen: in `.ci/run` on a clean clone of commit 96404ea the model bench's production trim stopped
+  at ss_cold and ff_hot sample 2 with "CDAC3: no transition above code 55 (47) within 1.25 LSB of
+  -1.10400 V", so the rows dnl and sndr got no value from those two runs (an error, not a miss).
+  Since that commit each model run takes its noise seed from its name, so both corners' sample 2
+  drew the same comparator noise for the same trim conversions.
+- Cause: with the model's comparator noise on, the majority of three conversions at the start
+  level read one code high where that level lies near a transition; the transition above that
+  code then lies 1 to 2 LSB up, beyond the procedure's fixed 1.25 LSB bracket, and
+  tester/trim.py's find_transition stopped.
+- Fix: when no decision comes out above the code, one decision at the bracket's top tells a
+  transition in the last cell from one beyond it, and the bracket moves up one width, at most
+  twice (as refine_transition already did); a code wider than 3.75 LSB still stops it. On the
+  transistors (no noise) nothing changes unless the bracket held no transition, which stopped
+  the procedure before. The model bench at every corner and sample
+  (`signoff sim signoff/gelrange.toml model --corner tt,ss_cold,ff_hot -j 3`): both samples now
+  trim (105 and 93 conversions, words 16 and 16), and every other sample gives the figures of
+  that CI run. The tester's test of a noisy comparator no longer finds single conversions
+  stopping at the architecture's noise budget (0.25 LSB rms); it shows their cost at twice it.
