@@ -84,8 +84,8 @@ ff_hot.
 | gain_mismatch: after trim, ss_cold, 3 mismatch samples (bench trim, 30 conversions a sample) | <= 0.5 LSB | 0.124 / 0.131 / 0.041 LSB for samples 1 / 2 / 3: the trim keeps both words at 16 (each merged unit group of the array drew one unit's mismatch, sqrt(units) too much: notes, design failures, "the `mf` fix was wrong"; rerun by the CI of the change that mends it) | 0.041 / 0 / 0.053 LSB, with each MIM half drawing the mismatch of one unit (notes, design failures) |
 | staircase_inl: 32 levels after trim (bench staircase) | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB (nominal devices; the trim leaves both words at 16) | 0.645 / 0.839 / 1.161 LSB |
 | weight_dnl (signoff/cdac_array.toml): the drawn array alone, 5 mismatch samples | <= 0.9 LSB | 15 values from 0.252 to 0.466 LSB, the largest at ff_hot (Magic's netlist as it is): SIGNOFF PASS; by corner 0.306..0.397 / 0.252..0.352 / 0.382..0.466 in commit dea1c34's run | 0.008 without mismatch |
-| dnl: largest \|DNL\| after trim, code density, 5 mismatch samples a corner (bench model) | <= 0.9 LSB | model: 0.468 / 0.358 / 0.579 LSB (the largest of each corner's five samples; the samples differ by under 0.001) | |
-| sndr: 467 kHz at -0.5 dBFS, 4096 coherent samples, 5 mismatch samples a corner (bench model) | >= 54 dB (stretch 57) | model: 57.82 / 58.61 / 56.34 dB (the lowest of five; up to 57.99 / 58.83 / 56.70) | |
+| dnl: largest \|DNL\| after trim, code density, 5 mismatch samples a corner (bench model) | <= 0.9 LSB | model: 0.468 / 0.358 / 0.579 LSB (the largest of each corner's five samples; the samples differ by under 0.001; `.ci/run` on a clean clone of commit 96404ea, two of whose runs stopped in the trim, mended in commit 948e8b6 and rerun there: datasheet) | |
+| sndr: 467 kHz at -0.5 dBFS, 4096 coherent samples, 5 mismatch samples a corner (bench model) | >= 54 dB (stretch 57) | model: 57.75 / 58.62 / 56.39 dB (the lowest of five; up to 57.99 / 58.88 / 56.62; the runs of the row above) | |
 | model_agreement: the model against the transistors on the staircase's 32 levels after trim, tt | <= 1 LSB | extracted and model: 1 LSB, 24 of 32 codes equal, the transistors' staircase 1.258 LSB as before (`.ci/run` on a clean clone of commit 16f1044, its staircase at tt) | |
 | ctrl_reset: unknown outputs after reset, Icarus, gate level | 0 | 0 | 0 |
 | ctrl_route / ctrl_setup / ctrl_hold: stock flow, slow and fast, 5 % derate | 0 / >= 0 / >= 0 ns | 0 / +0.27 / +0.09 ns | 0 / +0.27 / +0.09 ns |
@@ -216,7 +216,7 @@ sharing the eight cores):
 
 | bench | what a run does | CPU and wall |
 |---|---|---|
-| model (rows dnl, sndr; 5 mismatch samples a corner) | five block benches side by side (model_cdac, sarcmp, sarcmp_noise, rngcmp, bootstrap), the trim on the model (90 to 138 conversions, one vvp each), a 10,240-conversion ramp and a 4,096-conversion sine in Icarus, each in four runs side by side (since commit 9b66fe8; the CPU figures were measured with one run each) | 1,617 to 1,661 CPU-s and 11.3 minutes wall for a corner's five samples, the three corners side by side (15 runs on eight cores); ~330 CPU-s a run |
+| model (rows dnl, sndr; 5 mismatch samples a corner) | five block benches side by side (model_cdac, model_sarcmp, sarcmp_noise, model_rngcmp, bootstrap: the two lean decks are bench sarcmp's and rngcmp's circuits with only the searches the model takes, held equal by a test), the trim on the model (90 to 138 conversions, one vvp each), a 10,240-conversion ramp and a 4,096-conversion sine in Icarus, each in eight runs side by side (since commit 96404ea) | ~167 CPU-s a run, 73 s wall for two runs side by side at tt (`signoff sim signoff/gelrange.toml model --corner tt --samples 2` under /usr/bin/time, commit 96404ea; ~265 CPU-s a run with the full sarcmp and rngcmp benches and four parts); the 15 runs at -j 3: 57 CPU-min, 13.8 minutes wall (commit 948e8b6) |
 | model_cdac (within model) | the six arrays with their bootstraps and topsw, 1.94 us | 46 / 50 / 49 CPU-s at tt / ss_cold / ff_hot (nominal; two mismatch samples at tt, 90) |
 | staircase (rows staircase_inl, model_agreement) | the trim and 32 levels on transistors as before; the model's block benches beside them and its 32 levels after | about 35 minutes wall at tt while up to 25 other ngspice runs shared the eight cores (`signoff sim signoff/gelrange.toml staircase --corner tt`, commit 53bd113); CPU not measured |
 | model_budget, model_old_mim (no row; `make model-budget`, `make model-old-mim`) | the model bench, then five more sines (budget) | about one model run each |
@@ -266,6 +266,25 @@ planted fault of the dnl row.
 In CI on commit 55bfdf5 (PRESET_MASK 360) the staircase at ff_hot printed 2.419 LSB, over its
 limit; that run was stopped before its verdict and the change taken back (notes, design
 failures).
+The project's CI of commit 16f1044's change (with its docs) did not finish within CI's 7,200 s:
+its converter's spec check had reported and its faults were running. Commit 96404ea cut the model
+bench's cost (lean block decks for the offset and the range threshold, records in eight parts:
+~167 CPU-s a run against ~265). `.ci/run` on a clean clone of commit 96404ea (empty HOME, 8
+cores; a few block runs of a few minutes each shared the machine in its first 30 minutes, and the
+model bench's 15 runs at -j 3 in its last 14): 150 minutes (9,027 s), exit status 2. The array's
+sign-off took 8 minutes (SIGNOFF PASS, its spec 465 s); the converter's spec check 6,771 s and its
+faults 1,767 s. Every transistor row gave the figures of CI on commit 4540cf8 (convert 1.059 /
+0.781 / 1.914 LSB, peak 2.88 / 2.93 / 2.79, staircase 1.258 / 1.032 / 1.806 LSB with
+model_diff_lsb 1 / 2 / 1, gain mismatch 0.041 / 0.048 / 0.048 LSB, power 37.6 uW), and the
+controller's rows theirs; the model's rows dnl and sndr erred, as two of their fifteen runs
+stopped in the model's trim (ss_cold and ff_hot sample 2; notes, design failures, mended in
+commit 948e8b6); so the planted fault of the dnl row, which took the ss_cold DNL to 2.32 to 4.88
+LSB in all five samples, could not count as caught (signoff counts a catch only on a row that
+passes without the fault); the other two faults were caught. The benches took about 2.5 times
+their wall time in CI on commit 4540cf8 (convert 21 against 8 minutes at tt, peak 38 against 16)
+on the same circuits and benches with the same load pattern; the machines of the two runs are
+not compared further. On this machine CI is over its 120 minutes (signoff/pending, sim_cost).
+`.ci/run` on a clean clone of commit 948e8b6 was started at 15:05 beside no other run.
 
 ## Repository
 

@@ -26,12 +26,12 @@ by a `signoff sim` command were made on the commit they name.
 | row | limit | figure (tt / ss_cold / ff_hot) | margin, worst | run |
 |---|---|---|---|---|
 | peak input current, conventional over RPS, full-scale sine near Nyquist, 1 kOhm a side | >= 2.0 (stretch 2.4) | 2.88 / 2.93 / 2.79 | 0.79 (stretch met) | peak, extracted, CI on commit 4540cf8 |
-| 32 DC levels after trim, largest distance from the endpoint line | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB | 0.19 LSB | staircase, extracted, CI on commit 4540cf8 (tt again, 1.258: `.ci/run` on a clean clone of commit 16f1044) |
-| gain mismatch between the CDACs after trim, ss_cold, 3 fixed-seed mismatch samples | <= 0.5 LSB | 0.041 / 0.048 LSB (samples 1 / 2; sample 3 had not reported when the run was cut short), both words at 16 | 0.45 LSB | trim, extracted, `.ci/run` on a clean clone of commit 16f1044, whose merged unit groups draw their mismatch by `mult` (CI on commit 4540cf8, with one unit's mismatch on each group: 0.124 / 0.131 / 0.041) |
-| largest \|DNL\| after trim, 5 fixed-seed mismatch samples a corner | <= 0.9 LSB | 0.468 / 0.358 / 0.579 LSB (the largest of each corner's five samples; the samples differ by under 0.001) | 0.32 LSB | model, `signoff sim signoff/gelrange.toml model --corner C` (C = tt, ss_cold, ff_hot, three side by side), commit 9a249e4 |
-| SNDR near Nyquist (467 kHz, -0.5 dBFS), 5 samples a corner | >= 54 dB (stretch 57) | 57.82 / 58.61 / 56.34 dB (the lowest of five; up to 57.99 / 58.83 / 56.70) | 2.3 dB (stretch 57 missed at ff_hot) | model, `signoff sim signoff/gelrange.toml model --corner C` (C = tt, ss_cold, ff_hot, three side by side), commit 9a249e4 |
+| 32 DC levels after trim, largest distance from the endpoint line | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB | 0.19 LSB | staircase, extracted, `.ci/run` on a clean clone of commit 96404ea (the figures of CI on commit 4540cf8) |
+| gain mismatch between the CDACs after trim, ss_cold, 3 fixed-seed mismatch samples | <= 0.5 LSB | 0.041 / 0.048 / 0.048 LSB (samples 1 / 2 / 3), both words at 16 | 0.45 LSB | trim, extracted, `.ci/run` on a clean clone of commit 96404ea |
+| largest \|DNL\| after trim, 5 fixed-seed mismatch samples a corner | <= 0.9 LSB | 0.468 / 0.358 / 0.579 LSB (the largest of each corner's five samples; the samples differ by under 0.001) | 0.32 LSB | model, `.ci/run` on a clean clone of commit 96404ea for 13 of the 15 runs; ss_cold and ff_hot sample 2, whose trim stopped there (notes, design failures), from `signoff sim signoff/gelrange.toml model --corner tt,ss_cold,ff_hot -j 3` on commit 948e8b6, which gave the other 13 the same figures |
+| SNDR near Nyquist (467 kHz, -0.5 dBFS), 5 samples a corner | >= 54 dB (stretch 57) | 57.75 / 58.62 / 56.39 dB (the lowest of five; up to 57.99 / 58.88 / 56.62) | 2.4 dB (stretch 57 missed at ff_hot) | model, the runs of the row above |
 | analog power, VDDA and VREF, 1.8 V, 27 C, 1 MS/s | <= 50 uW | 37.6 uW (VDDA 22.4, VREF 15.2; VDDD 3.1 apart) | 12.4 uW | power, extracted, CI on commit 4540cf8 |
-| the model against the transistors, 32-level staircase after trim, tt | <= 1 LSB | 1 LSB (24 of 32 codes equal, 8 one apart); 2 LSB at ss_cold, where no row judges it (signoff/pending, model_dac_settling) | 0 | staircase, extracted and model, `.ci/run` on a clean clone of commit 16f1044 (its staircase at tt and ss_cold; 1 LSB with 23 equal at tt on commit 53bd113) |
+| the model against the transistors, 32-level staircase after trim, tt | <= 1 LSB | 1 LSB; 2 LSB at ss_cold, where no row judges it (signoff/pending, model_dac_settling) | 0 | staircase, extracted and model, `.ci/run` on a clean clone of commit 96404ea |
 | function: DC levels from power-up, largest code error from the endpoint line | <= 3 LSB | 1.059 / 0.781 / 1.914 LSB | 1.09 LSB | convert, extracted, CI on commit 4540cf8 |
 | controller: self-checking bench around the model | 0 failures | 0 failures in 827 checks over 58 frames | - | ctrl_bench (Icarus, the controller's RTL inside the model): `sh model/ctrl_bench.sh`, commit 16f1044 |
 | controller: reset, routing, slack at slow and fast with 5 % derate | 0 / 0 / >= 0 / >= 0 | 0 unknowns; 0 violations; setup +0.27 ns, hold +0.09 ns | - | ctrl_reset, ctrl_flow, CI on commit 4540cf8 |
@@ -148,8 +148,10 @@ their threshold error, and the sampling instant adds the switch's charge injecti
 kT/C draw. The controller is the product's RTL, rtl/gelrange_ctrl.sv, driving the model cycle by
 cycle. Its numbers come from block benches run by the model bench (tester/model.py) at the
 corner and seed of the run: model_cdac (the six arrays with their bootstraps, topsw and top wire:
-every bit half's and trim unit's step, node capacitance, sampled gain and pedestal), sarcmp
-(offset), sarcmp_noise (noise), rngcmp (threshold error), bootstrap (on-resistance).
+every bit half's and trim unit's step, node capacitance, sampled gain and pedestal), model_sarcmp
+(offset: bench sarcmp's circuit and offset search alone), sarcmp_noise (noise), model_rngcmp
+(threshold error: bench rngcmp's circuit and threshold search alone; a test holds both lean decks
+equal to their full benches, and at tt they print the same figures), bootstrap (on-resistance).
 
 ## Trim procedure
 
@@ -162,7 +164,10 @@ measured again; the step a unit is measured from that verification and the words
 transistors the comparator is noiseless; the model's is not, so on the model each decision is
 the majority of three conversions (second review of the plan, case 3): 90 conversions, no word
 moved, gain mismatch after trim 0.08 to 0.21 LSB at tt, 0.04 to 0.21 at ss_cold, 0 to 0.13 at
-ff_hot (5 samples each, `signoff sim signoff/gelrange.toml model --corner C` (C = tt, ss_cold, ff_hot, three side by side), commit 9a249e4). The trim has not yet moved a word on the transistors: with the
+ff_hot (5 samples each, `signoff sim signoff/gelrange.toml model --corner C` (C = tt, ss_cold, ff_hot, three side by side), commit 9a249e4). When the start level's code is read one high under
+that noise, the transition above it lies beyond the first 1.25 LSB bracket: the bracket then
+moves up, at most twice (since commit 948e8b6; before it, two of the fifteen model runs of
+commit 96404ea's CI stopped there). The trim has not yet moved a word on the transistors: with the
 kit's mismatch the CDACs' gains lie within 0.13 LSB untrimmed.
 
 ## Input current
@@ -177,9 +182,10 @@ row's bench covers 16 conversions and a boundary part).
 ## Simulation cost
 
 One conversion of the whole converter on the drawn array costs ~32 CPU-s of transient at tt
-(README, "Simulation cost"). The model bench at one corner and sample takes ~330 CPU-s (five samples at each of three corners
-side by side: 1,617 to 1,661 CPU-s a corner, 11.3 minutes wall): its five block benches side by
-side, the trim on the model (90 conversions, one vvp each), a 10,240-conversion ramp and a
-4,096-conversion sine in Icarus (6 to 13 ms a conversion), each in four runs side by side since
-commit 9b66fe8 (the same codes; the figures above were measured with one run each). README, "Simulation cost", has each
-bench's time.
+(README, "Simulation cost"). The model bench at one corner and sample takes ~167 CPU-s and 73 s
+wall for two samples side by side at tt (`signoff sim signoff/gelrange.toml model --corner tt
+--samples 2` under /usr/bin/time, commit 96404ea; ~265 CPU-s a run before, with the full sarcmp
+and rngcmp benches): its five block benches side by side (model_cdac the longest, ~50 s), the trim
+on the model (90 conversions, one vvp each, ~4 s), a 10,240-conversion ramp and a
+4,096-conversion sine in Icarus (5.8 ms a conversion alone), each in eight runs side by side.
+README, "Simulation cost", has each bench's time.
