@@ -284,7 +284,12 @@ passes without the fault); the other two faults were caught. The benches took ab
 their wall time in CI on commit 4540cf8 (convert 21 against 8 minutes at tt, peak 38 against 16)
 on the same circuits and benches with the same load pattern; the machines of the two runs are
 not compared further. On this machine CI is over its 120 minutes (signoff/pending, sim_cost).
-`.ci/run` on a clean clone of commit 948e8b6 was started at 15:05 beside no other run.
+`.ci/run` on a clean clone of commit 948e8b6 (empty HOME, nothing else on the machine), started
+at 15:05: pytest and the controller's tests passed, the array's sign-off gave SIGNOFF PASS (its
+spec 745 s), and the converter's spec check passed 14 of 14 rows in 7,012 s, every transistor
+figure as in the run of 96404ea and all 15 model runs with the figures of the datasheet. Its three
+planted faults were running at 17:17, when the session had to stop, so its verdict and whole
+time are not known; they would make it about 150 minutes.
 
 ## Repository
 
