@@ -49,9 +49,12 @@ pytest:
 
 # each configuration whole; only a last line of SIGNOFF PASS is signed off. The drawn array's
 # configuration reads build/layout, so the layout is drawn first. signoff counts a command bench
-# as one core, but trim and staircase run three or four ngspice each (about 1 GB apiece, most of
-# it the kit's model cards): gelrange runs four benches at once, at most ~15 ngspice in 23 GB
-JOBS := gelrange=4
+# as one core, but the converter's benches run three or four ngspice each (~0.8 GB apiece, the
+# resident size measured on a converter deck): gelrange runs six benches at once, at most ~21
+# converter ngspice (~17 GB of 23), so that its three planted faults, which signoff runs side by
+# side after the spec check with -j // 3 cores each, get two each (with -j 4 they got one, and the
+# dnl row's fault ran its fifteen model runs one at a time)
+JOBS := gelrange=6
 signoff: layout
 	@set -e; for c in $(CONFIGS); do n=$$(basename $$c .toml); j=""; \
 	  for p in $(JOBS); do [ "$${p%%=*}" = "$$n" ] && j="-j $${p#*=}"; done; \

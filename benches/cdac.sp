@@ -14,6 +14,10 @@
 *        LSB). Equal binary steps give 0.
 * Start pattern: all L = R = 0 (half A on VREF, half B on VSS).
 
+* trtol = 1: the transient's steps follow the truncation error 7 times tighter than ngspice's
+* default (see .control)
+.option trtol=1
+
 vdd vdd 0 {vdd}
 rdd vdd vdda 1
 vddd vddd 0 {vdd}
@@ -98,7 +102,17 @@ set cu_s = $&cu
 echo "cu_ff = $&cu_ff"
 echo "cnode_ff = $&cnode_ff"
 echo "cnode_units = $&cnode_units"
-tran 0.05n 640n
+* the transient saves only the nodes it reads (save all kept every node of Magic's netlist at
+* every step) and lets ngspice choose its steps, at most 0.5 ns, with a truncation error 7 times
+* tighter than its default (trtol = 1, above), in place of steps of at most 0.05 ns. On Magic's
+* netlist (the array's sign-off, three corners, five mismatch samples each) every step and weight
+* read within 0.012 % of the fixed steps' and dnl_lsb within 0.0008 LSB (the largest, 0.466239
+* at ff_hot sample 3, the same), at 39 CPU-s a run against 200 (tt, sample 1); the MSB settling
+* reads up to 2 % shorter (9.085 / 4.724 ns against 9.134 / 4.800 at tt, sample 1): the same
+* measure on coarser points
+delete all
+save topw vdd wr9 wl9 xw.b9b xw.b9a
+tran 0.05n 640n 0 0.5n
 * --- top-plate step of each bit (mV), and in units of Cu (step / one-unit step) ---------------
 let lsbu = 1.2*$cu_s/$cn_s
 foreach k 9 8 7 6 5 4 3 2 1
