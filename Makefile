@@ -49,12 +49,14 @@ pytest:
 
 # each configuration whole; only a last line of SIGNOFF PASS is signed off. The drawn array's
 # configuration reads build/layout, so the layout is drawn first. signoff counts a command bench
-# as one core, but the converter's benches run three or four ngspice each (~0.8 GB apiece, the
-# resident size measured on a converter deck): gelrange runs six benches at once, at most ~21
-# converter ngspice (~17 GB of 23), so that its three planted faults, which signoff runs side by
-# side after the spec check with -j // 3 cores each, get two each (with -j 4 they got one, and the
-# dnl row's fault ran its fifteen model runs one at a time)
-JOBS := gelrange=6
+# as one core, but the converter's benches run three or four ngspice each (0.7 to 0.94 GB
+# resident apiece): gelrange runs seven benches at once. Its three planted faults, which signoff
+# runs side by side after the spec check with -j // 3 cores each, then get two each (with -j 4
+# they got one, and the dnl row's fault ran its fifteen model runs one at a time); and signoff,
+# which starts the rows' runs in the rows' order, starts the power bench while staircases and
+# trims still run (at -j 6 it started after every other run and ran ~14 minutes alone). In CI
+# at -j 6, 21 ngspice held ~15 GB of the 23; a seventh bench adds at most four.
+JOBS := gelrange=7
 signoff: layout
 	@set -e; for c in $(CONFIGS); do n=$$(basename $$c .toml); j=""; \
 	  for p in $(JOBS); do [ "$${p%%=*}" = "$$n" ] && j="-j $${p#*=}"; done; \

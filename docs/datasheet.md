@@ -16,10 +16,14 @@ Every figure below names the run that made it and what it simulated:
   benches run at the same corner and mismatch seed (below, "The model").
 Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V,
 125 C, res and cap low); "a / b / c" lists tt / ss_cold / ff_hot. Runs named "CI on commit X"
-are `.ci/run` on a clean clone (`signoff run -j 4 signoff/gelrange.toml` within it); runs named
+are `.ci/run` on a clean clone (`signoff run` on each configuration within it, as `make test`
+runs it); runs named
 by a `signoff sim` command were made on the commit they name.
 
 ![layout of the CDAC array](cdac_array_layout.png)
+
+`.ci/run` on a clean clone of commit c2e49d2 (its circuits, logic and models are this text's)
+gave every figure of the table below again, each row met (both configurations SIGNOFF PASS).
 
 ## The specification's rows
 
@@ -181,8 +185,15 @@ row's bench covers 16 conversions and a boundary part).
 
 ## Simulation cost
 
-One conversion of the whole converter on the drawn array costs ~32 CPU-s of transient at tt
-(README, "Simulation cost"). The model bench at one corner and sample takes ~167 CPU-s and 73 s
+One conversion of the whole converter on the drawn array cost ~32 CPU-s of transient at tt on
+commit 4540cf8's machine (README, "Simulation cost") and costs 60 to 80 CPU-s on the machine of
+the later runs: a 5.2 us tester deck at tt (four conventional conversions) took 370 CPU-s with
+one other run beside it, of which 11,034 time points and 37,198 Newton iterations, 73 % of it
+device loading (commit e78ce40). Each bench at one corner there (`signoff sim
+signoff/gelrange.toml BENCH` under /usr/bin/time, commit e78ce40, 6 to 18 ngspice sharing the
+eight cores): convert 1,851 CPU-s at tt, peak 3,532 at tt, staircase 5,899 at tt, trim 2,758 a
+mismatch sample at ss_cold, model ~211 a sample at tt; the converter's spec check in all holds
+~49,000 CPU-s, about 100 minutes of the eight cores. The model bench at one corner and sample takes ~167 CPU-s and 73 s
 wall for two samples side by side at tt (`signoff sim signoff/gelrange.toml model --corner tt
 --samples 2` under /usr/bin/time, commit 96404ea; ~265 CPU-s a run before, with the full sarcmp
 and rngcmp benches): its five block benches side by side (model_cdac the longest, ~50 s), the trim

@@ -445,3 +445,52 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   trim (105 and 93 conversions, words 16 and 16), and every other sample gives the figures of
   that CI run. The tester's test of a noisy comparator no longer finds single conversions
   stopping at the architecture's noise budget (0.25 LSB rms); it shows their cost at twice it.
+
+## CI over its 7,200 s: the faults' cores and the array's bench
+- Seen: the project's CI of commit e78ce40 (main's code of commit 948e8b6) stopped at 7,200 s
+  while its three planted faults ran: the converter's spec check had reported. On this machine
+  `.ci/run` of commit 948e8b6 took 7,012 s for that spec check alone.
+- Measured (CPU-s from /usr/bin/time around `signoff sim signoff/gelrange.toml BENCH`, commit
+  e78ce40, 6 to 18 ngspice sharing the eight cores): convert 1,851 at tt; peak 3,532 at tt;
+  staircase 5,899 at tt; trim 5,517 for two samples at ss_cold; model 423 for two samples at tt.
+  So the converter's spec check holds ~49,000 CPU-s (three corners of each, three trim samples,
+  fifteen model runs, power), about 100 minutes of the eight cores before any fault, against a
+  CI of 120 minutes. A whole-converter conversion costs 60 to 80 CPU-s here (a tester deck at
+  tt: 11,034 time points and 37,198 Newton iterations for 5.2 us, 73 % of it device loading), not
+  the ~32 recorded on commit 4540cf8's machine. Eight and twelve copies of one deck side by side
+  each ran at one copy's CPU-s (148 and 142 against 144 CPU-s): the cores are the machine's.
+- Cause, the part that was not the benches' simulated time: (1) signoff runs the three planted
+  faults side by side with -j // 3 cores each; at -j 4 that is one, so the dnl row's fault ran its
+  fifteen model runs one after another (25 to 29 minutes, the longest fault); (2) the array's
+  sign-off (bench cdac on Magic's netlist, fifteen runs) took ~12 minutes: each run saved every
+  node of the extracted netlist at steps of at most 0.05 ns (~200 CPU-s a run).
+- Fix: the converter's sign-off runs at -j 6 (two cores a fault; at most ~21 converter ngspice of
+  ~0.8 GB resident each in the spec check); bench cdac saves only the nodes it reads and lets
+  ngspice choose its steps (at most 0.5 ns, trtol = 1): 39 against 200 CPU-s a run, every step
+  and weight within 0.012 % and dnl_lsb within 0.0008 LSB over the array's fifteen runs (the
+  largest, 0.466239 at ff_hot sample 3, unchanged), the MSB settling up to 2 % shorter (the same
+  measure on coarser points).
+- Tried and not taken: `set xtrtol=3` in every converter deck (ngspice's truncation tolerance 3
+  in place of the 1 it forces with XSPICE devices) gave the same four codes on a 5.2 us tester deck
+  at tt with 17 % fewer iterations (306 against 370 CPU-s side by side), but the convert bench at
+  the three corners then moved 4 codes at tt and 11 at ff_hot by 1 or 2 LSB and read code errors
+  of 2.333 and 3.224 LSB against 1.059 and 1.914 (ff_hot over the function row's 3 LSB); ss_cold's
+  codes were unchanged. `.option bypass=1` saved 9 % and moved one bit of the first code. The
+  power bench in four parts side by side (a flush, two conversions of warm-up and two measured
+  each, the sine advanced 2 us a part) read 35.83 uW against 37.59 from the one run: its parts
+  read 35.19, 35.91, 35.69 and 36.55 uW, so the power over the first ten frames still rises and
+  the parts measured earlier frames than the row's; the bench stays one run.
+- Run: `.ci/run` on a clean clone of commit c2e49d2 (these two changes; empty HOME, nothing
+  else on the machine): rc 0 in 7,320 s (122 minutes). The array's sign-off SIGNOFF PASS, its
+  spec 94 s (745 s before); the converter's SIGNOFF PASS: spec 14 of 14 rows in 6,340 s (7,012
+  before), every figure as in the earlier runs, and its three planted faults caught in 853 s
+  (the dnl fault's fifteen model runs two at a time, 22:54 to 23:04; the topsw fault's convert
+  at tt to ~23:08). Still over 7,200 s: the power bench, whose row comes after the fifteen model
+  runs, started at 22:40, after every other run of the spec check, and ran ~14 minutes alone.
+- Then: -j 7 (Makefile), so that the rows' runs start one bench earlier each and the model runs
+  and the power bench overlap the staircases and trims; the faults keep 7 // 3 = 2 cores. At
+  -j 6, 21 ngspice held ~15 GB of the 23 (`free` during that run); a seventh bench adds at most
+  four. Not run through `.ci/run` here (a run takes two hours).
+- Open: the converter's CI is still about two hours of this machine's eight cores
+  (signoff/pending, sim_cost); the conversion's cost, not the schedule, is what exceeds the
+  plan's budget (design review R11 and R17: 20 CPU-s a conversion).
