@@ -484,6 +484,8 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   else on the machine): rc 0 in 7,320 s (122 minutes). The array's sign-off SIGNOFF PASS, its
   spec 94 s (745 s before); the converter's SIGNOFF PASS: spec 14 of 14 rows in 6,340 s (7,012
   before), every figure as in the earlier runs, and its three planted faults caught in 853 s
+  (dnl 4.879 LSB at ss_cold sample 2, five of fifteen runs over 0.9; function_tt 185.5 LSB;
+  ctrl_reset 1,350 unknowns)
   (the dnl fault's fifteen model runs two at a time, 22:54 to 23:04; the topsw fault's convert
   at tt to ~23:08). Still over 7,200 s: the power bench, whose row comes after the fifteen model
   runs, started at 22:40, after every other run of the spec check, and ran ~14 minutes alone.
