@@ -2,7 +2,8 @@
 #
 # Clock. CLK runs at 32 MHz (31.25 ns), one 32-cycle frame a conversion (1 MS/s). The controller
 # registers on both edges: pre, cclk, con_k and ns_k are each the XOR of a rising- and a
-# falling-edge flop, the range choice and tracking are falling-edge flops, and every rise-to-fall
+# falling-edge flop, rclk, the range choice and tracking are falling-edge flops, the range
+# comparators' outputs enter through rising-edge flops, and every rise-to-fall
 # and fall-to-rise path has half a period. CLK's duty cycle is taken as 50 +/- 2.5 %: the
 # half-period paths lose 0.78 ns to it, charged as uncertainty between the two edges.
 #
@@ -65,14 +66,16 @@ set cmp_in [get_ports {cmp_p cmp_n}]
 set_input_delay -clock clk -max 24.5 $cmp_in
 set_input_delay -clock clk -min 0.5  $cmp_in
 
-# Range comparator (rngcmp) outputs: rclk rises at rise c0, the choice is registered at fall c0,
-# half a period later. After the rise: T_OUT_RCLK 3 ns, buffer 0.5 ns, 8.5 ns decision,
-# buffer 0.5 ns = 12.5 ns, which leaves the controller 15.625 - 12.5 - 0.88 = 2.25 ns from pin
-# to its falling-edge register. The plan's 10 ns does not fit in the half period with the
-# controller's own delays at ss_cold: rngcmp must decide within 8.5 ns at 20 mV overdrive.
+# Range comparator (rngcmp) outputs: rclk rises at fall c31 (a falling-edge register), and each
+# output enters through one rising-edge register at rise c0, half a period later (design review
+# R20: the choice, trk, ns and con load from those four registers at later edges). After the
+# fall: T_OUT_RCLK 3 ns, buffer 0.5 ns, 8.5 ns decision, buffer 0.5 ns = 12.5 ns, which leaves
+# the controller 15.625 - 12.5 - 0.88 = 2.25 ns from pin to its register. The plan's 10 ns does
+# not fit in the half period with the controller's own delays at ss_cold: rngcmp must decide
+# within 8.5 ns at 20 mV overdrive.
 set rng_in [get_ports {r1p r1n r3p r3n}]
-set_input_delay -clock clk -max 12.5 $rng_in
-set_input_delay -clock clk -min 0.5  $rng_in
+set_input_delay -clock clk -clock_fall -max 12.5 $rng_in
+set_input_delay -clock clk -clock_fall -min 0.5  $rng_in
 
 # Asynchronous inputs: rst_n (asserted at any time, released through a two-flop synchroniser)
 # and the static mode and trim pins (each through a two-flop synchroniser). They have no clock

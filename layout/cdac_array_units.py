@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The converter's netlist of the drawn cdac_array: Magic's extraction with its parallel MIM units
-merged and its small couplings taken to ground, written to build/layout/cdac_array.spice (never
+merged and its small couplings away from TOP taken to ground, written to build/layout/cdac_array.spice (never
 committed).
 
     python3 layout/cdac_array_units.py [MAGIC_NETLIST [OUT]]     (make layout)
@@ -15,12 +15,17 @@ nets, nearly every pair coupled. Two reductions, each measured on the convert be
              resistance divided by N, and the kit's mismatch of N units (the model that signoff
              simulates, libs.tech/combined, draws it as 0.47 % / sqrt(w l mult); m alone, or
              with mf, which that model does not read, gives N units the mismatch of one).
-  couplings  a wiring capacitance under COUPLING (1 fF, 0.18 Cu) between two nets becomes a
-             capacitance to VSS at each of its ends, so that each net keeps its total: 2,235 of
-             the 2,584, 261 of the 3,210 fF (those to VSS are to ground already). Every
-             coupling of 1 fF or more stays as extracted: those onto TOP (the bottom plates' 0.378 fF a unit sum to them, a gain term) and
-             between the control lines. The six levels of the bench's RPS part gave the same
-             codes as on Magic's netlist as it is, in 75 % of its CPU; taking every coupling to
+  couplings  a wiring capacitance under COUPLING (1 fF, 0.18 Cu) between two nets, neither of
+             them TOP, becomes a capacitance to VSS at each of its ends, so that each net keeps
+             its total (those to VSS are to ground already). Every coupling onto TOP, the
+             comparator's side, stays exactly as extracted whatever its size (design review R21:
+             taken to ground, the couplings under 1 fF from bits 1 and 2, trim units 0 and 1, the
+             trim gate and VDDA, 0.43 to 0.96 fF each, left bits 1 and 2 light by 0.15 and 0.30
+             LSB in every converter row), and so does every coupling of 1 fF or more (between the
+             control lines). The script checks its output: every coupling onto TOP of Magic's
+             netlist must be in it with the same value, or it writes nothing. The six levels of
+             the convert bench's RPS part gave the same codes as on Magic's netlist as it is, in
+             75 % of its CPU (before the couplings onto TOP were kept); taking every coupling to
              ground moved them by up to 13 LSB.
 Transistors are copied as Magic wrote them. signoff/gelrange.toml names the output as the array's
 `extracted` netlist; signoff matches it to the schematic, and its wiring to Magic's, before any
@@ -37,6 +42,38 @@ OUT = os.path.join(ROOT, "build", "layout", "cdac_array.spice")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 COUPLING = 1e-15  # farads: smaller couplings go to VSS at both ends
 GROUND = "VSS"
+KEEP = ("TOP",)   # nets whose every coupling stays as extracted: the comparator's side
+
+
+def couplings_onto(text, net):
+    """{(other net, farads): count} of the capacitances between net and another net in a
+    netlist's text (to GROUND included); a capacitance line that cannot be read fails."""
+    found = collections.Counter()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Cc" or net not in words[1:3]:
+            continue
+        if len(words) != 4:
+            raise ValueError(f"unexpected capacitance: {line}")
+        if words[1] == words[2]:
+            continue
+        other = words[2] if words[1] == net else words[1]
+        found[other, float(words[3])] += 1
+    return found
+
+
+def check_kept(magic, reduced, nets=KEEP):
+    """Every coupling onto each of nets in Magic's netlist is in the reduced one, with the same
+    value (and no other appears); a ValueError names what is missing or changed."""
+    for net in nets:
+        was, got = couplings_onto(magic, net), couplings_onto(reduced, net)
+        if not was:
+            raise ValueError(f"Magic's netlist has no coupling onto {net}")
+        missing, extra = was - got, got - was
+        if missing or extra:
+            show = lambda c: ", ".join(f"{o} {f:g} F" for (o, f) in sorted(c)[:4])
+            raise ValueError(f"couplings onto {net} not as extracted: missing {show(missing) or 'none'}; "
+                             f"changed or added {show(extra) or 'none'}")
 
 
 def merge(text):
@@ -61,7 +98,8 @@ def merge(text):
             if len(words) != 4:
                 raise ValueError(f"unexpected capacitance: {line}")
             farads = float(words[3])  # ValueError if it is no number
-            if farads < COUPLING and GROUND not in words[1:3] and words[1] != words[2]:
+            if (farads < COUPLING and GROUND not in words[1:3] and words[1] != words[2]
+                    and not set(words[1:3]) & set(KEEP)):
                 couplings += 1
                 for net in words[1:3]:
                     grounded[net] += farads
@@ -79,7 +117,8 @@ def merge(text):
     kept += [f"Cg{n} {net} {GROUND} {grounded[net]:.6g}" for n, net in enumerate(sorted(grounded))]
     header = ["* cdac_array: Magic's extraction of build/layout/cdac_array.gds, written by",
               f"* layout/cdac_array_units.py: {sum(groups.values())} MIM units in {len(merged)} instances (m = mult = units);",
-              f"* {couplings} couplings under {COUPLING * 1e15:g} fF taken to {GROUND} at both ends ({len(grounded)} nets)"]
+              f"* {couplings} couplings under {COUPLING * 1e15:g} fF taken to {GROUND} at both ends ({len(grounded)} nets);",
+              f"* every coupling onto {', '.join(KEEP)} as extracted"]
     return "\n".join(header + [lines[start[0]]] + merged + kept + [lines[end[-1]]]) + "\n", sum(groups.values()), len(merged)
 
 
@@ -87,7 +126,9 @@ def main(argv):
     source = argv[1] if len(argv) > 1 else SOURCE
     out = argv[2] if len(argv) > 2 else OUT
     with open(source) as handle:
-        text, units, instances = merge(handle.read())
+        magic = handle.read()
+    text, units, instances = merge(magic)
+    check_kept(magic, text)
     os.makedirs(os.path.dirname(out), exist_ok=True)
     with open(out, "w") as handle:
         handle.write(text)

@@ -1,13 +1,16 @@
 # Controller: synthesis to sky130_fd_sc_hd, the gate-level model that ngspice loads through
 # d_cosim, and the self-checking testbench on RTL and gate level.
 #   make -C rtl         netlist ../build/rtl/gelrange_ctrl.gl.v and ../build/rtl/gelrange_ctrl.vvp
-#   make -C rtl test    testbench on the RTL and on the gate-level netlist; fails on any mismatch
+#   make -C rtl test    testbench on the RTL and on the gate-level netlist; fails on any mismatch;
+#                       and each range-comparator input reaches exactly one flip-flop of the
+#                       gate-level netlist (design review R20; the main comparator's shown)
 #   make -C rtl reset   builds the reset test on the gate-level netlist (rtl/ctrl_reset.sh runs it)
 
 PDK_ROOT ?= /opt/pdk
 SCL      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SCL_V    := $(SCL)/verilog/primitives.v $(SCL)/verilog/sky130_fd_sc_hd.v
 SCL_DEF  := -DFUNCTIONAL -DUNIT_DELAY=
+SCL_LIB  := $(SCL)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 B        := ../build/rtl
 TB       := ../tests/rtl/tb_gelrange_ctrl.sv
 TB_RST   := ../tests/rtl/tb_ctrl_reset.sv
@@ -16,7 +19,7 @@ IVFLAGS  := -g2012 -I../tests/rtl -Wall -Wno-timescale -Wno-implicit-dimensions 
 
 export TMPDIR := /tmp
 
-.PHONY: all test test-rtl test-gl reset clean
+.PHONY: all test test-rtl test-gl test-regs reset clean
 all: $(B)/gelrange_ctrl.gl.v $(B)/gelrange_ctrl.vvp
 
 $(B)/timescale.v:
@@ -48,7 +51,10 @@ $(B)/tb_reset_gl.vvp: $(B)/timescale.v $(B)/gelrange_ctrl.gl.v $(TB_RST) $(TB_IN
 reset: $(B)/tb_reset_gl.vvp
 
 # A run passes only when it prints "failures = 0" and "unknowns = 0".
-test: test-rtl test-gl
+test: test-rtl test-gl test-regs
+test-regs: $(B)/gelrange_ctrl.gl.v
+	python3 ../tests/rtl/one_register.py $< $(SCL_LIB) gelrange_ctrl --one r1p r1n r3p r3n \
+	  --show cmp_p cmp_n > $(B)/one_register.log; s=$$?; cat $(B)/one_register.log; exit $$s
 test-rtl: $(B)/tb_rtl.vvp
 	vvp -n $< | tee $(B)/tb_rtl.log
 	@grep -q "^failures = 0$$" $(B)/tb_rtl.log && grep -q "^unknowns = 0$$" $(B)/tb_rtl.log

@@ -21,7 +21,11 @@
 //
 // Synchronisers: rst_n release (two flops), and rps_en, sel1, sel2, trim1, trim3 (two flops
 // each, cleared by rst_n itself so that they hold the pins' values by the end of the reset
-// synchroniser). Comparator inputs are sampled once, at the edge the timing table names.
+// synchroniser). Comparator inputs are sampled once, at the edge the timing table names. Each
+// range-comparator output enters through one flip-flop (design review R20): rng, at rise c0.
+// The choice, trk, ns, con, SL1 and SL2 all derive from those four flops, loaded at later edges,
+// so a decision that comes late, even one that leaves a flop metastable for a while, can change
+// which CDAC is chosen but can never make the outputs disagree.
 
 module gelrange_ctrl #(
     // Preset offset in units, bit j of the mask for DAC bit j+1 (units 2^j per half):
@@ -110,6 +114,7 @@ module gelrange_ctrl #(
   logic [2:0] fcnt;                              // frames since the last flush, modulo 8
 
   wire rise_c0  = (cyc == 5'd31);
+  wire fall_c31 = (cyc == 5'd31);                // (at a falling edge)
   wire rise_c4  = (cyc == 5'd3);
   wire rise_c25 = (cyc == 5'd24);
   wire rise_c26 = (cyc == 5'd25);
@@ -149,9 +154,23 @@ module gelrange_ctrl #(
   wire [1:0] sels = mode[1:0];                   // {sel2, sel1}
   wire refresh = ~flush & (fcnt == 3'd0);        // 8th, 16th, ... frame after a flush
 
+  // ---------------------------------------------------------------- the range decision
+  // rclk: 1 from fall c31 to fall c0 in an RPS conversion frame (mode and flush hold the coming
+  // frame's from rise c31). The range comparators have the half cycle to decide; their four
+  // outputs are registered once, at rise c0, and nowhere else.
+  always_ff @(negedge clk or negedge rst_in)
+    if (!rst_in) rclk <= 1'b0;
+    else         rclk <= fall_c31 & rps & ~flush;
+
+  logic [3:0] rng;                               // {r1p, r1n, r3p, r3n} at rise c0
+  always_ff @(posedge clk or negedge rst_in)
+    if (!rst_in)      rng <= 4'b0000;
+    else if (rise_c0) rng <= {r1p, r1n, r3p, r3n};
+
   // ---------------------------------------------------------------- choice at fall c0
-  wire range1 = r1p & ~r1n;
-  wire range3 = r3p & ~r3n;
+  // from the registered decision, half a cycle after it was taken
+  wire range1 = rng[3] & ~rng[2];
+  wire range3 = rng[1] & ~rng[0];
   logic [3:1] choice_d;
   always_comb begin
     if (flush)    choice_d = 3'b000;             // flush: no CDAC converts
@@ -231,14 +250,12 @@ module gelrange_ctrl #(
 
   always_ff @(posedge clk or negedge rst_in)
     if (!rst_in) begin
-      rclk  <= 1'b0;
       bits  <= 10'd0;
       code  <= 10'd0;
       ready <= 1'b0;
       sl1   <= 1'b0;
       sl2   <= 1'b0;
     end else begin
-      rclk  <= rise_c0 & rps & ~flush;           // 1 from rise c0 to rise c1
       ready <= rise_c25 & conv;                  // 1 for cycle c25
       for (int j = 0; j <= 9; j++)               // b_i at rise c(6+2i), into bits[9-i]
         if (rise_bit && cyc == 5'(23 - 2 * j)) bits[j] <= bit_now;

@@ -1,4 +1,5 @@
-"""layout/cdac_array_units.py: parallel MIM units become one instance each, small couplings go to ground, the rest is kept."""
+"""layout/cdac_array_units.py: parallel MIM units become one instance each, small couplings away from TOP go to
+ground, every coupling onto TOP and the rest is kept."""
 import importlib.util
 import pathlib
 import subprocess
@@ -14,7 +15,8 @@ _spec.loader.exec_module(units)
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 # three units of b2a, one of b1a, one 2 x 2 um unit on b2a (another size: kept apart), two dummies;
-# one coupling of 1.3 fF (kept), two under 1 fF (to VSS at both ends), one small one to VSS (kept)
+# one coupling of 1.3 fF (kept), two under 1 fF (to VSS at both ends), one small one to VSS (kept);
+# two small couplings onto TOP, one with TOP first and one with TOP second (kept as extracted)
 MAGIC = f"""* cdac_array, extracted by Magic
 .subckt cdac_array TOP b1a b2a VSS
 X0 TOP b2a {MIM} l=1.5 w=1.5
@@ -30,6 +32,8 @@ Cw1 b1a b2a 1.3e-15
 Cw2 b1a x 4e-16
 Cw3 b2a x 2.5e-16
 Cw4 b2a VSS 2e-16
+Cw5 TOP b1a 4.4e-16
+Cw6 x TOP 9.6e-16
 .ends cdac_array
 """
 
@@ -115,3 +119,31 @@ def test_missing_input_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0 and "cdac_array_units" in done.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_small_couplings_onto_top_kept_in_both_orders():
+    text = units.merge(MAGIC)[0]
+    assert "Cw5 TOP b1a 4.4e-16" in text.splitlines()
+    assert "Cw6 x TOP 9.6e-16" in text.splitlines()
+    units.check_kept(MAGIC, text)                # passes on the script's own output
+    assert units.couplings_onto(text, "TOP") == {("VSS", 8.8e-14): 1, ("b1a", 4.4e-16): 1, ("x", 9.6e-16): 1}
+
+
+@pytest.mark.parametrize("edit", [
+    ("Cw5 TOP b1a 4.4e-16\n", ""),                               # a coupling onto TOP missing
+    ("Cw6 x TOP 9.6e-16", "Cw6 x TOP 9.7e-16"),                   # changed (TOP second)
+    ("Cw5 TOP b1a 4.4e-16", "Cw5 TOP b2a 4.4e-16"),               # moved to another net
+    ("Cw6 x TOP 9.6e-16", "Cw6 x VSS 9.6e-16\nCg9 TOP VSS 9.6e-16"),  # taken to ground
+])
+def test_a_missing_or_changed_coupling_onto_top_fails(edit):
+    reduced = units.merge(MAGIC)[0].replace(*edit)
+    assert reduced != units.merge(MAGIC)[0]
+    with pytest.raises(ValueError, match="onto TOP"):
+        units.check_kept(MAGIC, reduced)
+
+
+def test_an_unreadable_coupling_onto_top_fails():
+    with pytest.raises(ValueError):
+        units.check_kept(MAGIC, units.merge(MAGIC)[0].replace("Cw5 TOP b1a 4.4e-16", "Cw5 TOP b1a"))
+    with pytest.raises(ValueError):
+        units.check_kept(MAGIC.replace("Cw6 x TOP 9.6e-16", "Cw6 x TOP nine"), units.merge(MAGIC)[0])

@@ -32,8 +32,10 @@ module tb_gelrange_ctrl;
 
   // ------------------------------------------------------------------ scenario
   // One entry a frame. rst: the frame is frame 0 after a reset. f1/f3: range comparator 1/3
-  // 0 = ideal, 1 = held undecided, 2 = forced to "in range".
-  localparam int N = 32;
+  // 0 = ideal, 1 = held undecided (both outputs low), 2 = forced to "in range" (p high),
+  // 3 = forced to "not in range" (n high), 4 = both outputs high, 5 = "in range" decided 0.1 ns
+  // after rise c0, the edge that registers it (the register holds undecided).
+  localparam int N = 49;
   bit       s_rst[N], s_rps[N], s_s2[N], s_s1[N];
   bit [4:0] s_t1[N], s_t3[N];
   real      s_vd[N];
@@ -59,21 +61,28 @@ module tb_gelrange_ctrl;
     e(8, 0, 1, 0, 0,  7, 25, -250.5, 2, 0); // conflicting -> CDAC2; 8th: refresh
     e(9, 0, 1, 0, 0,  7, 25, -200.5, 0, 1); // range comparator 3 undecided -> CDAC2
     e(10, 0, 1, 0, 0,  7, 25,  171.5);       // just in range 1
+    // The registered decision held at each of its 16 values (design review R20): range
+    // comparator 1 and 3 each undecided (00), not in range (01), in range (10) or both high (11);
+    // trk, ns, con and SL must name one CDAC through the frame, the one the rule gives
+    for (int i = 0; i < 16; i++)
+      e(11 + i, 0, 1, 0, 0, 7, 25, 37.5 + i, (i / 4 == 0) ? 1 : (i / 4 == 1) ? 3 : (i / 4 == 2) ? 2 : 4,
+        (i % 4 == 0) ? 1 : (i % 4 == 1) ? 3 : (i % 4 == 2) ? 2 : 4);
+    e(27, 0, 1, 0, 0,  7, 25,  300.5, 5, 0); // range 1 decided just after rise c0 -> CDAC2
     // Conventional mode: each {sel2, sel1}, a flush after each change.
-    e(11, 0, 0, 0, 1,  7, 25,    0.0);       // flush
-    e(12, 0, 0, 0, 1,  7, 25, -400.5);       // CDAC1
-    e(13, 0, 0, 0, 0,  7, 25,    0.0);       // flush
-    e(14, 0, 0, 0, 0,  7, 25,  400.5);       // CDAC2
-    e(15, 0, 0, 1, 0,  7, 25,    0.0);       // flush
-    e(16, 0, 0, 1, 0,  7, 25,  -10.5);       // CDAC3
-    e(17, 0, 0, 1, 1,  7, 25,    0.0);       // flush
-    e(18, 0, 0, 1, 1,  7, 25,   20.5);       // CDAC2
-    e(19, 0, 1, 1, 1,  7, 25,    0.0);       // flush back to RPS
-    e(20, 0, 1, 1, 1,  7, 25,  300.5);       // cut short at c10 by the reset
+    e(28, 0, 0, 0, 1,  7, 25,    0.0);       // flush
+    e(29, 0, 0, 0, 1,  7, 25, -400.5);       // CDAC1
+    e(30, 0, 0, 0, 0,  7, 25,    0.0);       // flush
+    e(31, 0, 0, 0, 0,  7, 25,  400.5);       // CDAC2
+    e(32, 0, 0, 1, 0,  7, 25,    0.0);       // flush
+    e(33, 0, 0, 1, 0,  7, 25,  -10.5);       // CDAC3
+    e(34, 0, 0, 1, 1,  7, 25,    0.0);       // flush
+    e(35, 0, 0, 1, 1,  7, 25,   20.5);       // CDAC2
+    e(36, 0, 1, 1, 1,  7, 25,    0.0);       // flush back to RPS
+    e(37, 0, 1, 1, 1,  7, 25,  300.5);       // cut short at c10 by the reset
     // Reset in the middle of a frame, into conventional mode on CDAC3; refresh at frame 8.
-    e(21, 1, 0, 1, 0,  3, 30,    0.0);       // flush after reset
-    for (int i = 22; i < N; i++)
-      e(i, 0, 0, 1, 0, 3, 30, -500.5 + 97.25 * (i - 22));
+    e(38, 1, 0, 1, 0,  3, 30,    0.0);       // flush after reset
+    for (int i = 39; i < N; i++)
+      e(i, 0, 0, 1, 0, 3, 30, -500.5 + 97.25 * (i - 39));
   end
 
   // ------------------------------------------------------------------ frame position
@@ -99,6 +108,7 @@ module tb_gelrange_ctrl;
                                              {s_rps[n-1], s_s2[n-1], s_s1[n-1]});
       since = exp_flush[n] ? 0 : since + 1;
       exp_refresh[n] = !exp_flush[n] && since > 0 && since % 8 == 0;
+      // "in range" as the controller reads its register: p high and n low
       r1 = s_f1[n] == 2 || (s_f1[n] == 0 && s_vd[n] > RB);
       r3 = s_f3[n] == 2 || (s_f3[n] == 0 && -s_vd[n] > RB);
       if (exp_flush[n])       exp_k[n] = 0;
@@ -184,12 +194,25 @@ module tb_gelrange_ctrl;
     cmp_n = 1'b0;
   end
 
+  // each output pair: {p, n} of a comparator in mode f for the differential x (vd or -vd)
+  function automatic logic [1:0] rng_out(int f, real x);
+    case (f)
+      0:       return (x > RB) ? 2'b10 : 2'b01;
+      2:       return 2'b10;
+      3:       return 2'b01;
+      4:       return 2'b11;
+      default: return 2'b00;                     // 1 undecided; 5 decides later
+    endcase
+  endfunction
   always @(posedge rclk) begin
     #3;
-    r1p = (f1 == 2) || (f1 == 0 && vd > RB);
-    r1n = (f1 == 0) && !(vd > RB);
-    r3p = (f3 == 2) || (f3 == 0 && -vd > RB);
-    r3n = (f3 == 0) && !(-vd > RB);
+    {r1p, r1n} = rng_out(f1, vd);
+    {r3p, r3n} = rng_out(f3, -vd);
+    if (f1 == 5 || f3 == 5) begin
+      #(TCK / 2 - 3 + 0.1);                      // 0.1 ns after rise c0
+      if (f1 == 5) {r1p, r1n} = 2'b10;
+      if (f3 == 5) {r3p, r3n} = 2'b10;
+    end
   end
   always @(negedge rclk) begin
     #1 {r1p, r1n, r3p, r3n} = 4'b0000;
@@ -286,7 +309,9 @@ module tb_gelrange_ctrl;
       last_sl1  = (k == 1);
       last_sl2  = (k == 3);
     end
-    chk("rclk",  rclk,  conv && s_rps[n] && in_h(h, 0, 1));
+    // rclk from fall c31 (of the frame before) to fall c0
+    chk("rclk",  rclk,  (h == 0 && conv && s_rps[n]) ||
+                        (h == 63 && n + 1 < N && !s_rst[n + 1] && !exp_flush[n + 1] && s_rps[n + 1]));
     chk("pre",   pre,   !(conv && in_h(h, 8, 50)));
     chk("cclk",  cclk,  conv && cc);
     chk("ready", ready, conv && in_h(h, 50, 51));

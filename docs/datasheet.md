@@ -64,7 +64,8 @@ What is not met or not built yet is listed in signoff/pending with its best figu
 ## Timing
 
 Cycle by cycle: "Gelrange: block interfaces and controller timing", section "A conversion frame".
-In short: the range comparators fire at rise c0 and the choice is registered at fall c0; the
+In short: the range comparators fire at fall c31 of the frame before, their four outputs are
+registered once at rise c0 (one flip-flop each), and the choice follows from them at fall c0; the
 chosen CDAC tracks from fall c0 to fall c3 (94 ns, the sampling instant at fall c3); ten
 decisions from c5 to c24; CODE, READY and SL1/SL2 at rise c25; the converted CDAC is preset again
 in c26 to c30, and every eighth frame the two idle CDACs too. Any change of RPS_EN, SEL1 or SEL2

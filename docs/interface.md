@@ -74,9 +74,9 @@ Cycle cN starts at a rising edge of CLK ("rise cN") and has its falling edge hal
 
 | edge | action |
 |---|---|
-| rise c0 | rclk = 1 (RPS mode only) |
-| fall c0 | choice registered (below); trk_k = 1 and ns_k = 1 for the chosen k |
-| rise c1 | rclk = 0 |
+| fall c31 (of the frame before) | rclk = 1 (RPS mode only; mode and flush are this frame's from rise c31) |
+| rise c0 | r1p, r1n, r3p, r3n registered, each in one flip-flop (design review R20) |
+| fall c0 | rclk = 0; choice made from the registered decision (below); trk_k = 1 and ns_k = 1 for the chosen k |
 | fall c3 | trk_k = 0: the sampling instant |
 | rise c4 | ns_k = 0; pre = 0 |
 | fall c4 | con_k = 1 |
@@ -90,8 +90,13 @@ Cycle cN starts at a rising edge of CLK ("rise cN") and has its falling edge hal
 | rise c29 | all prs = 0 |
 | rise c30 | all bottoms return to the start pattern (up = dn = 0) |
 
-Choice at fall c0. RPS mode: range 1 when r1p & ~r1n and not (r3p & ~r3n); range 3 when r3p & ~r3n
-and not (r1p & ~r1n); otherwise CDAC2 (undecided or conflicting). Conventional mode (rps_en = 0):
+Choice at fall c0, from the four registers of rise c0. RPS mode: range 1 when r1p & ~r1n and not
+(r3p & ~r3n); range 3 when r3p & ~r3n and not (r1p & ~r1n); otherwise CDAC2 (undecided or
+conflicting). The range comparators thus have the half cycle from fall c31 to rise c0 to decide;
+a decision later than rise c0 reads as undecided. Every output that depends on the choice (trk,
+ns, con, sl1, sl2, the presets) loads from those four registers at a later edge, so all of them
+name the same CDAC whatever the comparators do near rise c0 (a test checks on the gate-level
+netlist that each of the four inputs reaches exactly one flip-flop). Conventional mode (rps_en = 0):
 {sel2, sel1} = 01 CDAC1, 00 CDAC2, 10 CDAC3, 11 CDAC2.
 
 Preset patterns. RPS mode: CDAC1 dn = PRESET_MASK (top plates to (VCM + VREF/3, VCM - VREF/3)),

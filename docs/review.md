@@ -1,7 +1,7 @@
 # Gelrange review table
 
 The project's own record of the design reviews (Gelrange design review of the plan: findings R1 to
-R11 of the plan, revision 1 to 2, and R12 to R19 of the review of the first cut). Each finding names the bench case or test that shows
+R11 of the plan, revision 1 to 2, R12 to R19 of the review of the first cut, and R20 to R25 of the review of the corners-and-layout landing). Each finding names the bench case or test that shows
 whether it is closed, and its result with the run that made it. "Schematic" runs simulate the
 whole converter or a block as transistors with estimated wire loads; "extracted" figures
 simulate the drawn CDAC array's extraction, alone (signoff/cdac_array.toml) or in all six places
@@ -39,6 +39,23 @@ has been done about each so far; those not yet worked on say so.
 | R17 | ~65 CPU-s per simulated us, three quarters in the kit buffers | a 5.4 us copy of the convert deck (flush and four conversions, tt) before and after, side by side; the convert bench's figures | partly: one ctldrv stage (an inverter with buf_1's output devices) a switching line, fed the complement by the controller's digital model; pins, trim words and comparator outputs without a stage. 582 CPU-s before, 245 after (ngspice rusage: 40,573 iterations, 9,812 accepted points, 76 % device loading, 28 s expanding subcircuits), the same codes but one (Vd = 0: 512 before, 511 after); function 0.842 / 0.502 / 1.779 LSB at tt / ss_cold / ff_hot with the new interface alone, as before it (`signoff sim signoff/gelrange.toml convert --corner C`, schematic). ~39 CPU-s of transient a conversion under that load, not the 20 aimed at (signoff/pending, key sim_cost) With the drawn array extracted in all six places: ~32 CPU-s a conversion at tt after the extraction's reduction (layout/cdac_array_units.py; README, simulation cost). |
 | R18 | the preset reference sags at flush and refresh and follows the input's common mode | bench vcmbuf (a 2.15 pC kick every 1 us at input common modes VREF/2 +/- 50 mV, loop gain and phase margin at every corner); peak bench's preset errors; the refresh benches (a DC input, frames after a flush and a refresh against steady ones, at VREF/2 - 50 mV, VREF/2, VREF/2 + 50 mV) | partly: VCM comes from a buffer (cells/vcmbuf.sp, 13.6 uW at tt, phase margin 69 / 76 / 64 degrees, error 10 ns before the next preset under 1.3 mV at every corner); the peak bench's preset errors fell to 1.9 / 1.2 / 8.1 mV at tt / ss_cold / ff_hot (from 4.5 / 3.1 / 11.3); the refresh benches at tt: the frame after the flush and the frame after a refresh draw at most 4.7 / -0.4 / +3.1 % over steady frames at VREF/2 - 50 mV / VREF/2 / VREF/2 + 50 mV (88.2 against 84.2 uA at the worst; `signoff sim signoff/gelrange.toml refresh_lo refresh_mid refresh_hi --corner tt`, schematic), within the 10 % asked for; VCM's lowest over those frames 12.8 / 5.6 / 0.3 mV below VREF/2; not run at ss_cold and ff_hot. At the end of a flush's preset the plates still sit 13..18 mV off at +/-50 mV of common mode (signoff/pending, key vcm_flush_recovery) |
 | R19 | the range threshold moves with the input's common mode | bench rngcmp: threshold by bisection at input common modes VREF/2 - 50 mV, VREF/2, VREF/2 + 50 mV at every corner (thr_cm_shift_mv) | open: the comparator moves 101.8 / 101.8 / 102.5 mV at tt / ss_cold / ff_hot (its INN and REFN devices sit below threshold, so it compares INP with REFP alone; `signoff sim signoff/gelrange.toml rngcmp --corner C`, schematic); at a boundary that would take the peak ratio to ~1.9 by estimate (not simulated: the peak bench runs at VREF/2). A switched-capacitor front end cut the move to 0.15 / 5.4 / 0.07 mV in its bench, but in the converter at ss_cold sent Vd = +1.14 V to CDAC2 (convert, frame 2) and was taken out again (notes, design failures; signoff/pending, key rngcmp_input_common_mode) |
+
+## Review of the corners-and-layout landing (R20 to R25)
+
+Findings of "Gelrange design review of the plan", section "Review of the corners-and-layout
+landing", with its smaller items. R24 and R25 (the step between CDACs at a range boundary) and
+R19's repair are the next piece of work: not worked on here.
+
+| id | finding | case that shows it | result |
+|---|---|---|---|
+| R20 | the range decision reached nine flip-flops (choice, trk, ns_f), all loading the asynchronous comparator outputs at fall c0; a late decision could make them disagree | `make -C rtl test`: tests/rtl/one_register.py on the gate-level netlist (each of r1p, r1n, r3p, r3n must reach exactly one flip-flop; known-answer tests in tests/rtl/test_one_register.py); the controller testbench holds the register at all 16 values of the four outputs, and one decision 0.1 ns after the registering edge, and checks trk, ns, con and SL1/SL2 through each frame | closed in the logic: each input reaches 1 flip-flop (9 on the controller before the change, the same test), testbench 0 failures in 57,903 checks on RTL and gate level, ctrl_bench 0 failures in 827 checks. rclk now rises at fall c31 and the four outputs are registered once at rise c0, keeping the half cycle of decision time and the 94 ns of tracking (notes, design failures). The main comparator's outputs still reach 64 flip-flops, three at each decision's edge: its decision at 0 V exactly takes 10.1 ns at ss_cold and it regenerates 0.27 ns per factor e, so an output still moving at the register 31.25 ns after cclk's edge needs an input below ~1e-30 V (notes). The convert and peak figures with this controller: not yet run |
+| R21 | the reduction took the couplings onto TOP under 1 fF to ground (bits 1 and 2 light by 0.15 and 0.30 LSB in every converter row); bit 6's halves carry 1.35 fF more coupling onto TOP than their units | layout/cdac_array_units.py keeps every coupling onto TOP as extracted and checks its own output against Magic's (it writes nothing if one is missing or changed); tester/tests/test_cdac_array_units.py: a known-answer netlist with couplings onto TOP in both orders, one missing, changed, moved or grounded, and an unreadable line | partly: the reduction keeps the 28 couplings onto TOP of Magic's netlist, 8 of them under 1 fF (VDDA 0.96, tgen 0.92, b2a 0.88, bt1 0.88, b2b 0.88, b1a 0.45, b1b 0.43, bt0 0.43 fF; `python3 layout/cdac_array_units.py` on the extraction of this change). Not done: bit 6's weight made binary in the drawing, bench cdac printing the weights of bits 1, 2 and 6 and trim units 0 and 1 on both netlists, the staircase at every corner with the kept couplings (signoff/pending, cdac_bit6_weight and reduction_weights) |
+| R22 | at ff_hot the over-range margin is 7 codes at trim word 16 and each unit below 16 takes ~0.54 code from each end, so words 2 and below clip | convert with both words at 0 and at 31 at every corner, printing the code margin | open, not worked on (signoff/pending, over_range_all_words): with ~0.54 code a unit, words 0 to 31 span ~0.033 of code gain, wider than the 0.95..0.99 window leaves once the corners' spread of ~0.011 (0.975 at ss_cold to 0.986 at ff_hot at word 16, CI on commit 4540cf8) is taken from it, so the trim range must narrow as well as the non-sampling capacitance grow |
+| R23 | the wake-up left out the presets (the VCM buffer reaches 1 mV after 10.0 to 16.9 us) | wakeup bench printing each frame's preset error at every corner and at x_ff_hot_rc_high | open, not worked on (signoff/pending, wakeup_presets) |
+| smaller | the rngcmp row of the plan had OUTP falling | the plan's revision 4 | closed: the plan's rngcmp row now has OUTP rising, as the cell, its bench and the interface document do (pending plan_rngcmp_polarity removed) |
+| smaller | the VCM buffer's phase margin is judged by no row | the plan's budget (revision 4): >= 60 degrees at every corner and crossing | met: 69.2 / 75.8 / 64.4 degrees at tt / ss_cold / ff_hot (bench vcmbuf) and 67.1 to 75.8 at the six crossings (section Crossings: `signoff sim records/crossings.toml vcmbuf --corner X`, commit 1240c05; cells/vcmbuf.sp and cells/ladder.sp unchanged since) (pending vcmbuf_phase_margin removed) |
+| smaller | VDDD and VDDA are two pins tied together in every bench | the datasheet's pin table and operating conditions | done: one supply on two pins (datasheet, Pins and Operating conditions) |
+| smaller | the array's MSB settling was measured with kit buf_2 drivers | bench cdac with ctldrv on the array's control inputs at ss_cold | open, not worked on (signoff/pending, cdac_msb_ctldrv) |
 
 ## Crossings
 

@@ -496,3 +496,31 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
 - Open: the converter's CI is still about two hours of this machine's eight cores
   (signoff/pending, sim_cost); the conversion's cost, not the schedule, is what exceeds the
   plan's budget (design review R11 and R17: 20 CPU-s a conversion).
+
+## controller: the range decision registered by nine flip-flops (design review R20)
+- Seen: in the synthesised controller r1p, r1n, r3p and r3n each reached nine flip-flops (choice,
+  trk and ns_f, three each, all loading at fall c0 from the asynchronous inputs;
+  tests/rtl/one_register.py on the gate-level netlist of the controller before this change).
+  rngcmp decides in 16.2 ns at 0.02 mV of overdrive at ss_cold (design review R20), past its
+  half-cycle window, so an output could move inside the flops' aperture and they could disagree:
+  one CDAC tracking while another converts, or NS on an idle array.
+- Cause: the choice was decoded from the raw comparator outputs and loaded into every register
+  that needed it at the same edge.
+- Fix: rclk now rises at fall c31 (a falling-edge flop) and each comparator output enters through
+  one rising-edge flop (rng) at rise c0, which keeps the half cycle of decision time; the choice,
+  trk and ns_f load from rng at fall c0, con and the presets later, SL1/SL2 at rise c25. Tracking
+  still runs from fall c0 to fall c3 (94 ns). `make -C rtl test` now fails unless each of the
+  four inputs reaches exactly one flip-flop of the gate-level netlist (the earlier controller: 9
+  each), and the controller's testbench holds the register at all 16 values and a decision 0.1 ns
+  late, checking trk, ns, con and SL through each frame.
+- The main comparator's outputs reach 64 flip-flops (the ten code bits and each CDAC's up/dn
+  flops; three load at each decision's edge). They do not need the same: the sarcmp bench decides
+  in 2.1 / 3.9 / 1.5 ns at 0.6 mV and 3.2 / 10.1 / 2.5 ns at 0 V exactly (nominal, tt / ss_cold /
+  ff_hot: `signoff sim signoff/gelrange.toml sarcmp --corner tt,ss_cold,ff_hot --samples 0`; at
+  0 V only the simulator's rounding decides), and at ss_cold its regeneration takes 0.27 ns per
+  factor e of input (6.10 ns at 60 nV against 4.85 ns at 6 uV, the same deck with smaller inputs).
+  The decision is registered 31.25 ns after the edge that launches cclk, and the timing
+  constraints give the comparator 20 ns of it: an output still moving at the register needs an
+  input below ~1e-30 V at ss_cold, against 0.35 mV rms of the comparator's own noise, so the
+  three flops of one decision cannot see different values in practice. The range comparator's
+  window is half a cycle (8.5 ns of decision in the constraints) and it regenerates more slowly.
