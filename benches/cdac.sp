@@ -3,12 +3,16 @@
 * node with the switches, the sampled gain and the trim step)
 * VREF through 10 ohm, VCM through 100 ohm, supplies through 1 ohm; every control input from a
 * kit buf_2 on VDDD fed by a pulse or level with 1 ns edges. No other cell of the project, so the
-* drawn array's sign-off (signoff/cdac_array.toml, row weight_dnl) runs it on its extracted layout.
+* drawn array's sign-off (signoff/cdac_array.toml, row weight_dnl) runs it on its extracted layout
+* (Magic's netlist as it is), and the converter's configuration on the reduced netlist that the
+* converter simulates (layout/cdac_array_units.py): the weights of bits 1, 2 and 6 (half B) and of
+* trim units 0 and 1 show whether the reduction keeps them (design review R21).
 *   xc : conversion state (NS = 0, start pattern, TT = 0), TOP on an AC source: C_node
 *   xw : TOP floating (10 GOhm to VCM); R9..R1 rise one after the other (half B of each bit to
 *        VREF: the top-plate step of each bit), then L9 rises (half A of bit 9 to VSS):
 *        bottom-plate settling of the 256-Cu halves; then L8..L1 rise one after the other (half A
-*        of each bit to VSS: its step). dnl_lsb: the largest |DNL| over the 10-bit codes of a
+*        of each bit to VSS: its step); then TT0 and TT1 rise (trim units 0 and 1 from VSS to
+*        VCM: weight_t0_units, weight_t1_units, nominally 1 and 2). dnl_lsb: the largest |DNL| over the 10-bit codes of a
 *        converter whose bit weights are this array's measured steps (the SAR's thresholds:
 *        a decision of 1 moves the threshold up by half A's step, a 0 down by half B's; end-point
 *        LSB). Equal binary steps give 0.
@@ -82,7 +86,12 @@ xbl4 pl4 wl4 vddd tbuf
 xbl3 pl3 wl3 vddd tbuf
 xbl2 pl2 wl2 vddd tbuf
 xbl1 pl1 wl1 vddd tbuf
-xw topw wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wr9 wr8 wr7 wr6 wr5 wr4 wr3 wr2 wr1 lo lo lo lo lo lo
+* trim units 0 and 1 (TT0 at 640 ns, TT1 at 670 ns: each unit's bottom from VSS to VCM, NS = 0)
+vt0 pt0 0 pwl(0 0 639.5n 0 640.5n {vdd})
+vt1 pt1 0 pwl(0 0 669.5n 0 670.5n {vdd})
+xbt0 pt0 wt0 vddd tbuf
+xbt1 pt1 wt1 vddd tbuf
+xw topw wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wr9 wr8 wr7 wr6 wr5 wr4 wr3 wr2 wr1 lo lo lo lo wt1 wt0
 + vref vcm vdda 0 cdac_array
 rtopw topw vcm 10G
 
@@ -112,7 +121,7 @@ echo "cnode_units = $&cnode_units"
 * measure on coarser points
 delete all
 save topw vdd wr9 wl9 xw.b9b xw.b9a
-tran 0.05n 640n 0 0.5n
+tran 0.05n 700n 0 0.5n
 * --- top-plate step of each bit (mV), and in units of Cu (step / one-unit step) ---------------
 let lsbu = 1.2*$cu_s/$cn_s
 foreach k 9 8 7 6 5 4 3 2 1
@@ -138,6 +147,17 @@ meas tran va find v(topw) at=289.5n
 meas tran vb find v(topw) at=318n
 let dv = 1000*(vb-va)
 echo "step_a9_mv = $&dv"
+* --- trim units 0 and 1 in units of Cu (their bottom moves by VCM = VREF/2) -------------------
+foreach i 0 1
+  let ta = (640 + 30*$i)*1e-9 - 0.5e-9
+  let tb = ta + 28.5e-9
+  meas tran va find v(topw) at=$&ta
+  meas tran vb find v(topw) at=$&tb
+  let dv = 1000*(vb-va)
+  let wu = (vb-va)/(0.5*lsbu)
+  echo "step_t{$i}_mv = $&dv"
+  echo "weight_t{$i}_units = $&wu"
+end
 * --- DNL of the 10-bit codes from the measured steps ------------------------------------------
 * sa[k], sb[k]: the top-plate steps of bit k's halves A and B (V, both positive)
 let sa = vector(10)*0
