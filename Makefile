@@ -10,7 +10,8 @@
 #   make crossings  each block's shortest bench at the six crossings of records/crossings.toml
 #   make layout   draw the CDAC array and extract it (build/layout; the converter's rows
 #                 simulate this netlist)
-#   make wakeup   the converter's wake-up time at every corner (no row; design review R12)
+#   make wakeup   the converter's wake-up time at every corner and at the crossing
+#                 x_ff_hot_rc_high, with the presets (no row; design review R12, R23)
 #   make refresh  input current after a flush and a refresh at three common modes (R18), tt
 #   make model    the real-number model bench at CORNER (default tt) with its five mismatch samples
 #   make model-old-mim   the model bench at every corner with the kit's older MIM mismatch figure
@@ -84,6 +85,7 @@ crossings: layout
 
 wakeup: build layout
 	signoff sim signoff/gelrange.toml wakeup --corner tt,ss_cold,ff_hot
+	signoff sim records/crossings.toml wakeup --corner x_ff_hot_rc_high
 
 refresh: build layout
 	signoff sim signoff/gelrange.toml refresh_lo refresh_mid refresh_hi --corner tt

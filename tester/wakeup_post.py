@@ -5,13 +5,23 @@ power-up; a level's settled code is its last conversion's, and the run must show
 last two conversions of every level agree within 1 LSB, or the run is too short and fails. A
 conversion is right when READY came, its code lies within 1 LSB of its level's settled code and
 its range flags are those of its level (judged at every level: a level within 30 mV of a
-boundary, where the function rows leave flags unjudged, fails the run). Prints wakeup_us, the READY time of the first conversion from which on every conversion
-is right, counted from the start of the supply ramp (t = 0), wakeup_from_reset_us from RST_N's
-release, wakeup_frame, and each conversion's code. Exit status 1 on a missing or unreadable file,
-a level too near a boundary to judge, an unsettled run, or a run whose last conversion is wrong.
+boundary, where the function rows leave flags unjudged, fails the run).
+
+Presets (design review R23): presets.txt holds, for each frame, the largest error of the six top
+plates against their presets just before the frame's range choice. Their steady error is the
+largest of the last four frames'; those four must agree within 2 mV, or the run is too short and
+fails. A frame's presets are right when its error is at most the steady error plus 1 mV.
+
+Prints wakeup_us, the READY time of the first conversion from which on every conversion is right
+and every frame's presets are right, counted from the start of the supply ramp (t = 0),
+wakeup_from_reset_us from RST_N's release, wakeup_frame; wakeup_codes_frame, the first frame from
+which codes and flags alone are right; preset_steady_mv and preset_err_mv_fN for each frame; and
+each conversion's code. Exit status 1 on a missing or unreadable file, a level too near a
+boundary to judge, an unsettled run, or a run whose last conversion is wrong.
 """
 from __future__ import annotations
 
+import os
 import sys
 
 from tester import measure as M
@@ -21,6 +31,8 @@ from tester.spice import FRAME, TCLK, TF0
 TRST = 8.5 * TCLK        # RST_N's release (benches/fixture.sp)
 T_READY = 25.5 * TCLK    # READY's sample point within a frame, as the deck reads it
 TOL_LSB = 1
+PRESET_TOL_MV = 1.0      # a frame's presets are right within their steady error plus this
+PRESET_LAST = 4          # frames that give the steady error
 
 
 def wakeup(levels: list[M.Level], vref: float) -> tuple[int, dict[float, int]]:
@@ -57,17 +69,62 @@ def wakeup(levels: list[M.Level], vref: float) -> tuple[int, dict[float, int]]:
     return first, settled
 
 
+def read_presets(path: str) -> dict[int, float]:
+    """{frame: preset error in mV} from the deck's presets.txt."""
+    errs: dict[int, float] = {}
+    with open(path) as f:
+        for line in f:
+            if not line.strip() or line.startswith("#"):
+                continue
+            words = line.split()
+            if len(words) != 2:
+                raise M.MeasurementError(f"{path}: unreadable line {line.strip()!r}")
+            frame, err = int(words[0]), float(words[1])
+            if frame in errs or not err >= 0:
+                raise M.MeasurementError(f"{path}: frame {frame} repeated or its error {err} not a size")
+            errs[frame] = err
+    if not errs:
+        raise M.MeasurementError(f"{path}: no frame")
+    return errs
+
+
+def preset_wakeup(errs: dict[int, float]) -> tuple[int, float]:
+    """The first frame from which on every frame's presets are right, and their steady error."""
+    frames = sorted(errs)
+    if len(frames) < PRESET_LAST + 1 or frames != list(range(frames[0], frames[-1] + 1)):
+        raise M.MeasurementError(f"presets of frames {frames}: too few, or not one run of frames")
+    last = [errs[f] for f in frames[-PRESET_LAST:]]
+    if max(last) - min(last) > 2 * PRESET_TOL_MV:
+        raise M.MeasurementError(f"the presets have not settled by the end of the run "
+                                 f"(last errors {', '.join(f'{e:.2f}' for e in last)} mV)")
+    steady = max(last)
+    first = frames[-1]
+    for f in reversed(frames):
+        if errs[f] > steady + PRESET_TOL_MV:
+            break
+        first = f
+    return first, steady
+
+
 def main() -> int:
     try:
         levels, vref = run_levels()
-        frame, _ = wakeup(levels, vref)
+        codes_frame, _ = wakeup(levels, vref)
+        errs = read_presets(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "presets.txt"))
+        presets_frame, steady = preset_wakeup(errs)
+        frame = max(codes_frame, presets_frame)
         t = TF0 + frame * FRAME + T_READY
+        print(f"wakeup_codes_frame = {codes_frame}")
+        print(f"wakeup_presets_frame = {presets_frame}")
+        print(f"preset_steady_mv = {steady:.3f}")
+        for f, e in sorted(errs.items()):
+            print(f"preset_err_mv_f{f} = {e:.3f}")
         print(f"wakeup_frame = {frame}")
         print(f"wakeup_us = {t * 1e6:.3f}")
         print(f"wakeup_from_reset_us = {(t - TRST) * 1e6:.3f}")
         for lv in levels:
             print(f"code_f{lv.frame} = {-1 if lv.code is None else lv.code}")
-    except (M.MeasurementError, KeyError, ValueError) as e:
+    except (M.MeasurementError, KeyError, ValueError, OSError) as e:
         print(f"wakeup_post: {e}", file=sys.stderr)
         return 1
     return 0

@@ -74,8 +74,42 @@ def test_level_near_a_boundary_fails(tmp_path):
         W.wakeup(_levels(tmp_path, rows), 1.2)
 
 
+def _presets(tmp_path, errs):
+    p = tmp_path / "presets.txt"
+    p.write_text("# frame preset_err_mv\n" + "".join(f"{f} {e}\n" for f, e in errs.items()))
+    return W.read_presets(str(p))
+
+
+def test_presets_known_answer(tmp_path):
+    # error falling from 40 mV to a steady 7.5: right from the first frame within 8.5 mV
+    errs = {1: 40.0, 2: 25.0, 3: 12.0, 4: 8.9, 5: 8.4, 6: 7.5, 7: 7.2, 8: 7.5, 9: 7.4, 10: 7.1,
+            11: 7.5, 12: 7.3}
+    frame, steady = W.preset_wakeup(_presets(tmp_path, errs))
+    assert (frame, steady) == (5, 7.5)
+    # a late excursion counts, an early low one does not
+    errs.update({2: 3.0, 6: 9.0})
+    assert W.preset_wakeup(_presets(tmp_path, errs))[0] == 7
+
+
+def test_presets_unsettled_short_or_garbled_fail(tmp_path):
+    with pytest.raises(M.MeasurementError):      # the last four spread over 2 mV: not steady
+        W.preset_wakeup(_presets(tmp_path, {1: 9.0, 2: 8.0, 3: 11.0, 4: 8.0, 5: 8.5}))
+    with pytest.raises(M.MeasurementError):      # too few frames
+        W.preset_wakeup(_presets(tmp_path, {1: 9.0, 2: 8.0, 3: 8.0}))
+    with pytest.raises(M.MeasurementError):      # a frame missing in the run
+        W.preset_wakeup(_presets(tmp_path, {1: 9.0, 2: 8.0, 4: 8.0, 5: 8.0, 6: 8.0}))
+    (tmp_path / "presets.txt").write_text("1 2.0 3.0\n")
+    with pytest.raises(M.MeasurementError):
+        W.read_presets(str(tmp_path / "presets.txt"))
+    (tmp_path / "presets.txt").write_text("1 nan\n")
+    with pytest.raises(M.MeasurementError):
+        W.read_presets(str(tmp_path / "presets.txt"))
+
+
 def test_command_prints_times_and_fails_on_missing_file(tmp_path):
     (tmp_path / "levels.txt").write_text("# h\n" + "\n".join(_rows(codes={1: 700, 2: 530})) + "\n")
+    # presets right from frame 2 (steady 5 mV): the codes decide (frame 3)
+    _presets(tmp_path, {f: (30.0 if f == 1 else 5.0) for f in range(1, 16)})
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_VREF="1.2")
     root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     out = subprocess.run([sys.executable, "-m", "tester.wakeup_post"], env=env, cwd=root,
@@ -85,6 +119,17 @@ def test_command_prints_times_and_fails_on_missing_file(tmp_path):
     # frame 3's READY: 12 + 25.5 cycles of 31.25 ns, plus 3 us
     assert "wakeup_us = 4.172" in out.stdout
     assert "wakeup_from_reset_us = 3.906" in out.stdout
+    assert "wakeup_codes_frame = 3" in out.stdout and "wakeup_presets_frame = 2" in out.stdout
+    # presets that settle later than the codes decide: frame 6
+    _presets(tmp_path, {f: (30.0 if f <= 5 else 5.0) for f in range(1, 16)})
+    out = subprocess.run([sys.executable, "-m", "tester.wakeup_post"], env=env, cwd=root,
+                         capture_output=True, text=True)
+    assert "wakeup_frame = 6" in out.stdout and "preset_steady_mv = 5.000" in out.stdout
+    os.remove(tmp_path / "presets.txt")
+    out = subprocess.run([sys.executable, "-m", "tester.wakeup_post"], env=env, cwd=root,
+                         capture_output=True, text=True)
+    assert out.returncode == 1
+    _presets(tmp_path, {f: 5.0 for f in range(1, 16)})
     os.remove(tmp_path / "levels.txt")
     out = subprocess.run([sys.executable, "-m", "tester.wakeup_post"], env=env, cwd=root,
                          capture_output=True, text=True)
