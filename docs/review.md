@@ -55,7 +55,7 @@ R19's repair are the next piece of work: not worked on here.
 | smaller | the rngcmp row of the plan had OUTP falling | the plan's revision 4 | closed: the plan's rngcmp row now has OUTP rising, as the cell, its bench and the interface document do (pending plan_rngcmp_polarity removed) |
 | smaller | the VCM buffer's phase margin is judged by no row | the plan's budget (revision 4): >= 60 degrees at every corner and crossing | met: 69.2 / 75.8 / 64.4 degrees at tt / ss_cold / ff_hot (bench vcmbuf) and 67.1 to 75.8 at the six crossings (section Crossings: `signoff sim records/crossings.toml vcmbuf --corner X`, commit 1240c05; cells/vcmbuf.sp and cells/ladder.sp unchanged since) (pending vcmbuf_phase_margin removed) |
 | smaller | VDDD and VDDA are two pins tied together in every bench | the datasheet's pin table and operating conditions | done: one supply on two pins (datasheet, Pins and Operating conditions) |
-| smaller | the array's MSB settling was measured with kit buf_2 drivers | bench cdac with ctldrv on the array's control inputs at ss_cold | open, not worked on (signoff/pending, cdac_msb_ctldrv) |
+| smaller | the array's MSB settling was measured with kit buf_2 drivers | bench cdac_ctldrv: two drawn arrays (extracted, C only) as one CDAC's sides, each bit-9 line through one ctldrv stage into both arrays' inputs, as the converter drives them (bench cdac keeps its buf_2 drivers, since the array's own sign-off holds no other cell) | met, thinly: the MSB half settles to 0.1 % of VREF in 19.93 ns rising and 8.86 ns falling at ss_cold against the plan's 20 ns (9.48 / 5.33 at tt, 5.73 / 3.95 at ff_hot; `signoff sim signoff/gelrange.toml cdac_ctldrv --corner ss_cold,tt,ff_hot`, this change), against 19.1..19.6 ns with buf_2 drivers; wire resistance, not extracted, would add |
 
 ## Crossings
 
