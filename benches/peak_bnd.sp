@@ -16,16 +16,18 @@ Gelrange peak, boundary part: 4 RPS conversions whose range choice falls 5 mV be
 .param pi_={4*atan(1)}
 .param fin={15/32*1e6} tsamp1={tf0+1u+3.5*tclk}
 .param th={asin(1/3)} dlt={0.005/(vref*cos(asin(1/3)))}
-* phase of the sine at the range choice (rise c0, +0.5 ns) of frame n, without an offset
-.param p1={2*pi_*fin*(0u-3.5*tclk+0.5n)+pi_/2} p2={2*pi_*fin*(1u-3.5*tclk+0.5n)+pi_/2}
-.param p3={2*pi_*fin*(2u-3.5*tclk+0.5n)+pi_/2} p4={2*pi_*fin*(3u-3.5*tclk+0.5n)+pi_/2}
+* phase of the sine at the range choice of frame n, without an offset: the range comparators
+* fire at fall c31 of the frame before (+0.5 ns), 4 cycles before frame n's sample at fall c3
+.param p1={2*pi_*fin*(0u-4*tclk+0.5n)+pi_/2} p2={2*pi_*fin*(1u-4*tclk+0.5n)+pi_/2}
+.param p3={2*pi_*fin*(2u-4*tclk+0.5n)+pi_/2} p4={2*pi_*fin*(3u-4*tclk+0.5n)+pi_/2}
 * offsets that put the choice dlt before the crossings: up through +VREF/3, down through
 * +VREF/3, down through -VREF/3, up through -VREF/3
 .param o1={th-dlt-p1} o2={pi_-th-dlt-p2} o3={pi_+th-dlt-p3} o4={2*pi_-th-dlt-p4}
 * the moves from one offset to the next, each taken the short way round (within +/- half a turn)
 .param d2={o2-o1-2*pi_*floor((o2-o1+pi_)/(2*pi_))} d3={o3-o2-2*pi_*floor((o3-o2+pi_)/(2*pi_))}
 .param d4={o4-o3-2*pi_*floor((o4-o3+pi_)/(2*pi_))}
-* each move starts at c6 of the frame before and lasts 20 cycles (ends 6 cycles before rise c0)
+* each move starts at c6 of the frame before and lasts 20 cycles (ends 5.5 cycles before the
+* range comparators fire)
 .param t2={tf0+1u+6*tclk} t3={tf0+2u+6*tclk} t4={tf0+3u+6*tclk} tw={20*tclk}
 * every brace stands in parentheses: after a minus sign a brace expression was seen to read as
 * text in a B source (notes, design failures)

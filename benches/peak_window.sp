@@ -6,7 +6,8 @@
 *   peak_ua   the largest current in either side's 1 kohm source resistance over those frames
 *   first_ua  the same in the first frame of the list
 *   perr_mv   the largest error of any CDAC's top plate against its preset (design review R1),
-*             1 ns before each of those frames' range choice (rise c0)
+*             1 ns before each of those frames' rise c0 (the presets end at rise c29 of the
+*             frame before; the chosen CDAC tracks from fall c0)
 * and prints frame_ua_N, each frame's own peak, for the reader of the log.
 .control
 let tf0 = 12*31.25n

@@ -5,7 +5,7 @@ Gelrange wakeup: power-up and reset release to the first conversion whose code a
 * from reset, trim words 16. The input repeats four DC levels 35 mV either side of each range
 * boundary, so that every frame also judges the range flags where the references' start-up would
 * show first: Vd = +0.435, -0.365, +0.365, -0.435 V, frame n holding level (n - 1) mod 4.
-* Design review R12 and R23. Before each frame's range choice (1 ns before rise c0) the deck also
+* Design review R12 and R23. Before each frame's tracking (1 ns before rise c0) the deck also
 * reads every CDAC's top plates against their presets (VCM + VREF/3 and VCM - VREF/3 for CDAC1's
 * P and N sides, VCM for CDAC2's, the opposite for CDAC3's), as the peak bench does, and writes
 * the largest error of the six to presets.txt. tester/wakeup_post.py prints wakeup_us: from the
