@@ -79,9 +79,9 @@ array's extraction in the converter, the other blocks schematic; "model": the re
 | analog power (VDDA and VREF), 1.8 V, 27 C | | 37.6 | | uW | power, extracted (limit 50) |
 | controller power, 32 MHz | | 531 | | uW | the flow's power report, default activity |
 | DNL, largest after trim, 5 mismatch samples a corner | 0.358 | 0.468 | 0.579 | LSB | model (limit 0.9) |
-| SNDR, 467 kHz, -0.5 dBFS, the lowest of 5 samples a corner | 56.34 | 57.82 | 58.61 | dB | model (limit 54, stretch 57) |
+| SNDR, 467 kHz, -0.5 dBFS, the lowest of 5 samples a corner | 56.39 | 57.75 | 58.62 | dB | model (limit 54, stretch 57) |
 | INL, 32 DC levels after trim, endpoint line | 1.032 | 1.258 | 1.806 | LSB | staircase, extracted (limit 2) |
-| gain mismatch between CDACs after trim, ss_cold | | 0.041..0.048 | | LSB | trim, extracted (limit 0.5) |
+| gain mismatch between CDACs after trim, ss_cold, 3 samples | | 0.041..0.048 | | LSB | trim, extracted (limit 0.5) |
 | wake-up, supply ramp to the first right code and flag | 5.2 | 8.2 | 9.2 | us | wakeup, schematic array; presets not judged yet (R23) |
 | CDAC array area (one of six) | | 31,381 | | um2 | layout |
 
@@ -93,15 +93,15 @@ b / c" is tt / ss_cold / ff_hot.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| function_tt, function: largest code error, DC levels from power-up | <= 3 LSB | 1.059 / 0.781 / 1.914 LSB | convert, extracted, CI on commit 4540cf8 |
-| peak_ratio (stretch peak_ratio_stretch) | >= 2.0 (2.4) | 2.88 / 2.93 / 2.79, stretch met | peak, extracted, CI on commit 4540cf8 |
-| analog_power, 1.8 V, 27 C | <= 50 uW | 37.6 uW | power, extracted, CI on commit 4540cf8 |
-| staircase_inl, 32 levels after trim | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB | staircase, extracted, CI on commit 4540cf8 |
-| gain_mismatch, ss_cold, 3 samples | <= 0.5 LSB | 0.041 / 0.048 LSB (samples 1, 2) | trim, extracted, `.ci/run` on a clean clone of commit 16f1044 |
+| function_tt, function: largest code error, DC levels from power-up | <= 3 LSB | 1.059 / 0.781 / 1.914 LSB | convert, extracted, CI on commit 96404ea (as on 4540cf8) |
+| peak_ratio (stretch peak_ratio_stretch) | >= 2.0 (2.4) | 2.88 / 2.93 / 2.79, stretch met | peak, extracted, CI on commit 96404ea |
+| analog_power, 1.8 V, 27 C | <= 50 uW | 37.6 uW | power, extracted, CI on commit 96404ea |
+| staircase_inl, 32 levels after trim | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB | staircase, extracted, CI on commit 96404ea |
+| gain_mismatch, ss_cold, 3 samples | <= 0.5 LSB | 0.041 / 0.048 / 0.048 LSB | trim, extracted, CI on commit 96404ea |
 | weight_dnl (signoff/cdac_array.toml), the array alone, 5 samples a corner | <= 0.9 LSB | 0.252 to 0.466 LSB | cdac, Magic's extraction, CI on commit 4540cf8 |
-| dnl, 5 samples a corner | <= 0.9 LSB | 0.468 / 0.358 / 0.579 LSB | model, commit 9a249e4 |
-| sndr (stretch sndr_stretch), 5 samples a corner | >= 54 dB (57) | 57.82 / 58.61 / 56.34 dB, stretch missed at ff_hot | model, commit 9a249e4 |
-| model_agreement, tt | <= 1 LSB | 1 LSB | staircase, extracted and model, `.ci/run` on a clean clone of commit 16f1044 |
+| dnl, 5 samples a corner | <= 0.9 LSB | 0.468 / 0.358 / 0.579 LSB | model, CI on commit 96404ea and its two stopped runs rerun on 948e8b6 (datasheet) |
+| sndr (stretch sndr_stretch), 5 samples a corner | >= 54 dB (57) | 57.75 / 58.62 / 56.39 dB, stretch missed at ff_hot | model, the same runs |
+| model_agreement, tt | <= 1 LSB | 1 LSB | staircase, extracted and model, CI on commit 96404ea |
 | ctrl_bench | 0 failures | 0 in 827 checks | model and the controller's RTL |
 | ctrl_reset | 0 unknowns | 0 | gate level, Icarus |
 | ctrl_route / ctrl_setup / ctrl_hold | 0 / >= 0 / >= 0 ns | 0 / +0.27 / +0.09 ns | the stock flow, slow and fast, 5 % derate |
@@ -168,7 +168,8 @@ netlists`. The Makefile's head says what each does.
 two cores each and the power bench starts while other benches run. The last clean-clone run on
 this machine, of commit c2e49d2 (`-j 6`), took 7,320 s (the array's spec 94 s, the converter's
 spec 6,340 s, its faults 853 s), rc 0, SIGNOFF PASS for both configurations; `-j 7` was not run
-through `.ci/run`. Earlier runs: notes/history.md.
+through `.ci/run`, and neither were the changes of this text after commit 8c8852f (design review
+R20 to R23). Earlier runs: notes/history.md.
 
 ## Open
 
