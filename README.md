@@ -89,7 +89,10 @@ array's extraction in the converter, the other blocks schematic; "model": the re
 
 The specification's rows as CI judges them (`signoff run signoff/gelrange.toml`, and the
 array's own configuration). The figures are from the runs the datasheet names for each row; "a /
-b / c" is tt / ss_cold / ff_hot.
+b / c" is tt / ss_cold / ff_hot; "CI on commit X" is `.ci/run` on a clean clone of X. They were
+made before the changes of design review R20 and R21 described here (one register a range
+comparator output, the couplings onto TOP kept in the reduction), which move the transistor rows'
+figures and have not been run through the converter's rows yet.
 
 | row | limit | figure | source |
 |---|---|---|---|
