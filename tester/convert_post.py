@@ -15,7 +15,9 @@ import sys
 from tester import measure as M
 
 
-def read_rows(path: str) -> list[list[float]]:
+def read_rows(path: str, width: int = 18) -> list[list[float]]:
+    """The numbers of each row of a deck's table (comment lines start with #), each row `width`
+    numbers; a missing, empty or garbled table fails."""
     if not os.path.exists(path):
         raise M.MeasurementError(f"{path} is missing: the deck did not run to its end")
     rows = []
@@ -24,7 +26,7 @@ def read_rows(path: str) -> list[list[float]]:
             if not line.strip() or line.startswith("#"):
                 continue
             parts = line.split()
-            if len(parts) != 18:
+            if len(parts) != width:
                 raise M.MeasurementError(f"unreadable row in {path}: {line.strip()!r}")
             try:
                 rows.append([float(p) for p in parts])

@@ -25,7 +25,7 @@ import os
 import sys
 
 from tester import measure as M
-from tester.convert_post import run_levels
+from tester.convert_post import read_rows, run_levels
 from tester.spice import FRAME, TCLK, TF0
 
 TRST = 8.5 * TCLK        # RST_N's release (benches/fixture.sp)
@@ -72,19 +72,10 @@ def wakeup(levels: list[M.Level], vref: float) -> tuple[int, dict[float, int]]:
 def read_presets(path: str) -> dict[int, float]:
     """{frame: preset error in mV} from the deck's presets.txt."""
     errs: dict[int, float] = {}
-    with open(path) as f:
-        for line in f:
-            if not line.strip() or line.startswith("#"):
-                continue
-            words = line.split()
-            if len(words) != 2:
-                raise M.MeasurementError(f"{path}: unreadable line {line.strip()!r}")
-            frame, err = int(words[0]), float(words[1])
-            if frame in errs or not err >= 0:
-                raise M.MeasurementError(f"{path}: frame {frame} repeated or its error {err} not a size")
-            errs[frame] = err
-    if not errs:
-        raise M.MeasurementError(f"{path}: no frame")
+    for frame, err in read_rows(path, width=2):
+        if frame in errs or frame != int(frame) or not err >= 0:
+            raise M.MeasurementError(f"{path}: frame {frame:g} repeated or its error {err} not a size")
+        errs[int(frame)] = err
     return errs
 
 
