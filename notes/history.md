@@ -225,3 +225,21 @@ spec 745 s), and the converter's spec check passed 14 of 14 rows in 7,012 s, eve
 figure as in the run of 96404ea and all 15 model runs with the figures of the datasheet. Its three
 planted faults were running at 17:17, when the session had to stop, so its verdict and whole
 time are not known; they would make it about 150 minutes.
+The project's CI of that code (commit e78ce40) stopped at 7,200 s with its faults running. Commit
+c2e49d2 (bench cdac on ngspice's own time steps with a save list: 39 against 200 CPU-s a run, the
+same weights and DNL; the converter's sign-off at `-j 6`, two cores a fault; notes, design
+failures, "CI over its 7,200 s"): `.ci/run` on a clean clone, empty HOME, nothing else on the
+machine, rc 0 in 7,320 s (122 minutes): the array's sign-off SIGNOFF PASS (spec 94 s), the
+converter's SIGNOFF PASS (spec 14 of 14 rows in 6,340 s, every figure as in the runs above;
+faults 3 of 3 caught in 853 s: dnl 4.879 LSB at ss_cold with the driver fault). The power bench started after every other run of the spec check
+and ran ~14 minutes alone; `-j 7` since then starts it earlier (not run through `.ci/run`).
+Measured bench by bench on that machine (CPU-s under /usr/bin/time, commit e78ce40): convert
+1,851 at tt, peak 3,532 at tt, staircase 5,899 at tt, trim 2,758 a sample at ss_cold, model ~211
+a sample: the spec check holds ~49,000 CPU-s, about 100 minutes of the eight cores.
+
+signoff counts a command bench as one core whatever it starts. `make test` runs the converter's
+configuration with `-j 7` (commit c2e49d2: `-j 6`; before it `-j 4`): each of the three planted
+faults, which signoff runs side by side after the spec check, gets 7 // 3 = 2 cores (with `-j 4`,
+one: the dnl row's fault ran its fifteen model runs one after another), and the power bench,
+whose row comes after the fifteen model runs, starts while staircases and trims still run. At
+`-j 6` 21 ngspice held ~15 GB of the 23 in CI.
