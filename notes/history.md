@@ -225,6 +225,7 @@ spec 745 s), and the converter's spec check passed 14 of 14 rows in 7,012 s, eve
 figure as in the run of 96404ea and all 15 model runs with the figures of the datasheet. Its three
 planted faults were running at 17:17, when the session had to stop, so its verdict and whole
 time are not known; they would make it about 150 minutes.
+
 The project's CI of that code (commit e78ce40) stopped at 7,200 s with its faults running. Commit
 c2e49d2 (bench cdac on ngspice's own time steps with a save list: 39 against 200 CPU-s a run, the
 same weights and DNL; the converter's sign-off at `-j 6`, two cores a fault; notes, design
