@@ -524,3 +524,13 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   input below ~1e-30 V at ss_cold, against 0.35 mV rms of the comparator's own noise, so the
   three flops of one decision cannot see different values in practice. The range comparator's
   window is half a cycle (8.5 ns of decision in the constraints) and it regenerates more slowly.
+
+## Peak ratio at tt 2.48 with one register a range-comparator output (open)
+- Seen: `signoff sim signoff/gelrange.toml convert peak --corner tt -j 2` on commit cd27a76 (R20's
+  controller, R21's reduction): peak ratio 2.4827 against 2.8821 before; the RPS part's frame 9
+  draws 159.5 uA against 108.5 (frames 11 and 12: 53.2 and 58.2 against 44.7 and 51.8), the
+  boundary part 99.9 against 117.2 uA, the conventional peak 396.0 as before. Convert at tt:
+  1.059 LSB as before, three of 18 codes moved by 1 LSB.
+- Cause: not diagnosed. R20 has the range comparators fire at fall c31, half a cycle before they
+  did; a near-Nyquist sine moves up to ~3.5 V/us, so the choice is made on an input further from
+  the one sampled. Next: which CDAC frame 9 chose against the input it sampled, before and after.
