@@ -525,12 +525,32 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   three flops of one decision cannot see different values in practice. The range comparator's
   window is half a cycle (8.5 ns of decision in the constraints) and it regenerates more slowly.
 
-## Peak ratio at tt 2.48 with one register a range-comparator output (open)
+## Peak ratio at tt 2.48 with one register a range-comparator output (diagnosed, open)
 - Seen: `signoff sim signoff/gelrange.toml convert peak --corner tt -j 2` on commit cd27a76 (R20's
   controller, R21's reduction): peak ratio 2.4827 against 2.8821 before; the RPS part's frame 9
   draws 159.5 uA against 108.5 (frames 11 and 12: 53.2 and 58.2 against 44.7 and 51.8), the
   boundary part 99.9 against 117.2 uA, the conventional peak 396.0 as before. Convert at tt:
   1.059 LSB as before, three of 18 codes moved by 1 LSB.
-- Cause: not diagnosed. R20 has the range comparators fire at fall c31, half a cycle before they
-  did; a near-Nyquist sine moves up to ~3.5 V/us, so the choice is made on an input further from
-  the one sampled. Next: which CDAC frame 9 chose against the input it sampled, before and after.
+- Cause: the range decision is now taken a whole cycle (31.25 ns) before tracking begins, against
+  half a cycle before. The peak deck's input (a 1.2 V sine at 15/32 fs, sample n at phase
+  90 + 168.75 (n - 1) degrees) gives, with the boundaries at +/-VREF/3 and the presets at
+  +0.8 / 0 / -0.8 V: frame 9 samples at phase 0; at fall c0 (tracking starts) Vd = -0.327 V;
+  at rise c0 (the decision before R20) -0.380 V, range 2, CDAC2 (preset 0, 0.327 V away); at
+  fall c31 (the decision now) -0.432 V, range 3, CDAC3 (preset -0.8 V, 0.473 V away). In the
+  other 15 frames both instants give the same range. The currents follow the distance: 159.5 and
+  108.5 uA are 337 and 332 uA/V of it, as frames 14 to 16 (345 to 347 uA/V). The choices were
+  computed from the deck's input equation, not read from waveforms (the deck saves none).
+- Why not back to half a cycle: under R20's rule (each output through one register; trk, ns, con
+  that register gated by windows that change at other edges) the register loads at least half a
+  cycle after the decision, and a window that opens after the register's edge opens half a cycle
+  later again, so tracking starts a cycle after the decision. Opening the window before the
+  register loads needs the register cleared to a state that selects no CDAC, while an undecided
+  comparator must still select one (CDAC2) so that the code stays right; with the raw outputs
+  both are 0000. Not built: it needs an encoding in which the two differ and decoding that only
+  rises from the cleared state, and rngcmp's undecided outputs in that encoding.
+- What it costs: the worst phase of a full-scale sine at 15/32 fs puts the input at tracking
+  start VREF/3 + slope x delay from the chosen preset: 0.4 + 3.33 V/us x 31.25 ns = 0.504 V
+  (0.452 V with half a cycle), about 172 uA at 342 uA/V, a ratio of ~2.3 against the
+  conventional 396 uA (estimate from the tt run above, not simulated): within the row's 2.0,
+  below the stretch 2.4. The peak bench's 16 phases reach 0.473 V of it.
+- Open (signoff/pending, r20_peak); the peak at ss_cold and ff_hot comes from the next CI run.
