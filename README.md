@@ -168,11 +168,11 @@ netlists`. The Makefile's head says what each does.
 
 `.ci/run` installs what it uses, builds from source and runs `make test` (empty HOME, 8 cores);
 `make test` runs the converter's configuration with `-j 7`, so that its three planted faults get
-two cores each and the power bench starts while other benches run. The last clean-clone run on
-this machine, of commit c2e49d2 (`-j 6`), took 7,320 s (the array's spec 94 s, the converter's
-spec 6,340 s, its faults 853 s), rc 0, SIGNOFF PASS for both configurations; `-j 7` was not run
-through `.ci/run`, and neither were the changes of this text after commit 8c8852f (design review
-R20 to R23). Earlier runs: notes/history.md.
+two cores each and the power bench starts while other benches run. CI's own run of commit
+9216275 (`-j 7`, main before design review R20 to R23) passed in 6,781 s (its record gives the
+time only). The last clean-clone run on this machine, of commit c2e49d2 (`-j 6`), took 7,320 s
+(the array's spec 94 s, the converter's spec 6,340 s, its faults 853 s), rc 0, SIGNOFF PASS for
+both configurations. The changes of design review R20 to R23 have not been through `.ci/run`. Earlier runs: notes/history.md.
 
 ## Open
 
