@@ -10,34 +10,38 @@ sizes are the schematic's. From the bottom up:
             pre-inverters and gates in an nwell on VDDA, the bottom-plate drivers' PMOS in an
             nwell on VREF; each part's tap strip under it, with its rail on met1. Devices wider
             than 3 um are cut into fingers of equal width (the extraction adds them back up).
-  channel   one met2 track a net, met1 stubs up from every gate and source/drain column. TOP's
-            track is the lowest, with VSS's beside it, and runs only over the gates onto TOP.
+  channel   one met2 track a net, met1 stubs up from every gate and source/drain column; VSS's
+            is the lowest. TOP's track runs only over the gates onto TOP, on their source
+            columns' mcons, below the channel (R21, below).
   buses     one met3 bus per bottom plate; a met1 riser from its channel track, in a gap between
             two columns of units, so that it meets no met2 of the array.
   array     16 rows x 66 columns of units (cap_mim_m3_1, capm 1.5 x 1.5 um): 1053 on TOP and
             the bottom plates, the schematic's 2 dummies (TOP and VSS), 1 place empty; around
             them a ring of dummy units whose plates are both on VSS (shorted: LVS drops them).
-            Each unit has its own met3 bottom plate with a via2 tab; a met2 track for each net of
-            the column (4 at most) runs under the plates to its bus. The top plates: a met4 strap
-            along each column, joined by a met4 bus inside the ring's top row; TOP leaves on met4
-            past the ring's left side, outside every bus, and comes down to the channel's TOP
-            track.
+            Each unit has its own met3 bottom plate with a via2 tab (33 units of bit 6 only 0.4
+            um of it, around the via: bit 6's compensation, R21, below); a met2 track for each
+            net of the column (4 at most) runs under the plates to its bus. The top plates: a
+            met4 strap along each column, joined by a met4 bus inside the ring's top row; TOP
+            leaves on met4 past the ring's left side, outside every bus, and comes down to its
+            track over the gates onto TOP.
 Placement is point-symmetric: each half (A, B) of each bit, and each trim net, has its units in
 pairs at (c, r) and (65 - c, 15 - r), so that its centroid is the array's centre. Halves of
 one unit (bit 1's A and B, trim 0) take the two places of one pair (trim 0's partner is the one
 empty place of the array).
 
-Figures of this layout (signoff run -j 3 signoff/cdac_array.toml: the array alone, extracted by
-Magic, C only; SIGNOFF PASS):
-  DRC 0 (KLayout's kit deck and Magic's full rules); netgen LVS match; 31381 um2; wiring 3210 fF
-  weight_dnl (cdac.dnl_lsb, 5 samples): tt 0.306..0.397, ss_cold 0.252..0.352, ff_hot
-  0.382..0.466 LSB (limit 0.9); the schematic gives 0.039..0.066 at tt (signoff sim
-  signoff/cdac_array.toml cdac --corner tt --schematic, with the bench before its split)
+Figures of this layout (signoff run -j 2 signoff/cdac_array.toml: the array alone, extracted by
+Magic, C only; SIGNOFF PASS, with bit 6's compensation):
+  DRC 0 (KLayout's kit deck and Magic's full rules); netgen LVS match; 31381 um2; wiring 3205 fF
+  weight_dnl (cdac.dnl_lsb, 5 samples): tt 0.083..0.180, ss_cold 0.094..0.180, ff_hot
+  0.104..0.198 LSB (limit 0.9; before the compensation 0.306..0.397, 0.252..0.352,
+  0.382..0.466); the schematic gives 0.039..0.066 at tt (signoff sim signoff/cdac_array.toml
+  cdac --corner tt --schematic, with the bench before its split)
   what the extraction adds on TOP (signoff extract): 0.378 fF a unit on every bottom plate (a
-  gain term only), 88 fF to VSS (ring, VSS bus); bit 6's halves 1.3 fF more each, in their gates
-  onto TOP (0.24 Cu: most of dnl_lsb)
-  top-plate node 1142..1150 Cu at tt (schematic 1056.6); a 256-Cu half's bottom plate within
-  0.1 % of VREF: rise 19.1..19.6 ns at ss_cold (schematic 15.1; budget 20), 9.1..9.2 at tt
+  gain term only), 86 fF to VSS (ring, VSS bus); bit 6's halves as 32 units of bits 7 to 9
+  within 0.02 fF, their gates onto TOP counted (1.36 / 1.33 fF more before, 0.24 Cu: most of
+  dnl_lsb)
+  top-plate node 1140..1152 Cu at tt (schematic 1056.6); a 256-Cu half's bottom plate within
+  0.1 % of VREF: rise 18.6..19.7 ns at ss_cold (schematic 15.1; budget 20), 9.0..9.2 at tt
 """
 import math
 import os
@@ -158,9 +162,19 @@ PX, PY = 3.0, 3.55
 TRK = [0.135, 0.575, 1.015, 1.455]       # met2 track centres, from the capm's left edge
 
 
+TRIMMED = {}     # (x, y) of a unit -> x of its via2: its tab only around the via (bit 6, below)
+
+
 def unit(x, y, shorted=False):
     rect("capm", x, y, x + 1.5, y + 1.5)
-    rect("m3", x - 0.15, y - 0.7, x + 1.65, y + 1.65)
+    tab = TRIMMED.get((g(x), g(y)))
+    if tab is None:
+        rect("m3", x - 0.15, y - 0.7, x + 1.65, y + 1.65)
+    else:
+        # the plate 0.15 around the capm, and of its tab only 0.4 um around the via2 (enclosure
+        # 0.1), away from the met4 strap
+        rect("m3", x - 0.15, y - 0.15, x + 1.65, y + 1.65)
+        rect("m3", max(x - 0.15, tab - 0.2), y - 0.7, min(x + 1.65, tab + 0.2), y - 0.15)
     for cx in (0.55, 0.95):             # 2 x 2 via3 on capm (capm encloses by 0.45)
         for cy in (0.55, 0.95):
             via3(x + cx, y + cy)
@@ -288,6 +302,14 @@ CH0 = devtop + 1.0
 TP = 0.5
 ty = {n: CH0 + 0.4 + i * TP for i, n in enumerate(tracks)}
 CH1 = ty[tracks[-1]] + 0.6
+# TOP's track runs over the gates onto TOP instead, its via1 on their source columns' mcons
+# (0.05 um above their centre: TOP's stubs are just their landings, 0.26 x 0.355 um, above met1's
+# least area). Design review R21: the stubs from bit 6's drains, beside TOP's at 0.21 um (NMOS)
+# and 0.41 um (PMOS, on both sides), run beside them only that far; with TOP's track in the
+# channel's lowest slot they ran side by side for 3.3 um and put 0.67 fF more onto TOP for each
+# half (Magic). Its slot in the channel stays empty, so that every other track and the array stay
+# where they were.
+ty["TOP"] = max(py for (_, py) in pins["TOP"]) + 0.145 + 0.05
 ports = ["TOP"] + [f"L{k}" for k in range(9, 0, -1)] + [f"R{k}" for k in range(9, 0, -1)] + \
     ["NS"] + [f"TT{i}" for i in range(4, -1, -1)] + ["VREF", "VCM", "VDDA", "VSS"]
 ext = {}
@@ -362,6 +384,30 @@ for c in range(COLS):
             nets.append(n)
     col_tracks[c] = {n: TRK[i] for i, n in enumerate(sorted(nets))}
     assert len(nets) <= 4, (c, nets)
+# Bit 6's compensation (design review R21). Each half's gates onto TOP have their drain's li
+# column and stub beside TOP's source columns and across TOP's track: 0.69 / 0.66 fF (halves A / B)
+# more onto TOP than 32 units of bits 7 to 9 (0.3784 fF each) with TOP's track lowered, 1.36 /
+# 1.33 fF before (Magic), so each half was 0.24 Cu heavy at tt (bench cdac). That coupling cannot
+# be shielded: the drain and the source face each other across the gate. The met4 strap along a
+# column crosses every unit's met3 tab (0.7 um under its capm); that overlap and its fringe are
+# part of each unit's 0.378 fF onto TOP. The units below keep of their tab only 0.4 um around
+# their via2, ~0.042 fF less onto TOP each (Magic), so that each half's coupling onto TOP,
+# switches included, is 32 units' of bits 7 to 9 within 0.02 fF: 17 units of half A, 16 of half
+# B. Both sides are wiring, fixed in fF, so the weight stays binary at every corner while the MIM
+# unit moves. Only where no other bit's bottom-plate track runs under the strap below the unit
+# (the tab shields it: trimmed over bits 1 and 2's tracks in column 28, it took their couplings
+# onto TOP up 4 %); the trim shifts a neighbour's track coupling by 0.02 fF at most (trim unit 2,
+# bit 5, bit 7). Not point-symmetric: it moves no MIM area, only wiring.
+TRIM = {"b6a": [(28, r) for r in range(9, 16)] + [(37, r) for r in range(10, 16)] +
+        [(30, 10), (35, 5), (35, 6), (35, 7)],
+        "b6b": [(29, r) for r in range(9, 16)] + [(36, r) for r in range(10, 16)] +
+        [(30, 11), (30, 12), (30, 13)]}
+for n, places in TRIM.items():
+    for (c, r) in places:
+        assert place[(c, r)] == n, (c, r, place[(c, r)])
+        under = {place.get((c, rr)) for rr in range(r + 1, ROWS)} - {None, "b6a", "b6b"}
+        assert all(col_tracks[c][m] in (TRK[0], TRK[-1]) for m in under), (c, r, under)
+        TRIMMED[(g(cx(c)), g(cy(r)))] = g(cx(c) + col_tracks[c][n])
 bus_ext = {n: [riser[n], riser[n]] for n in riser}
 for c in range(COLS):
     for r in range(ROWS):
