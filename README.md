@@ -178,8 +178,8 @@ R20 to R23). Earlier runs: notes/history.md.
 
 signoff/pending lists each open item with its best figure; the main ones: the range threshold
 moves with the input's common mode (R19), the step between CDACs at a range boundary (R24, R25),
-bit 6's weight in the drawing (R21), the over-range margin for every trim word (R22), a wake-up
-that includes the presets (R23), the simulation cost (R17).
+the staircase at every corner with the kept couplings (R21), the over-range margin for every trim
+word (R22), a wake-up that includes the presets (R23), the simulation cost (R17).
 
 ## Repository
 

@@ -49,7 +49,7 @@ R19's repair are the next piece of work: not worked on here.
 | id | finding | case that shows it | result |
 |---|---|---|---|
 | R20 | the range decision reached nine flip-flops (choice, trk, ns_f), all loading the asynchronous comparator outputs at fall c0; a late decision could make them disagree | `make -C rtl test`: tests/rtl/one_register.py on the gate-level netlist (each of r1p, r1n, r3p, r3n must reach exactly one flip-flop; known-answer tests in tests/rtl/test_one_register.py); the controller testbench holds the register at all 16 values of the four outputs, and one decision 0.1 ns after the registering edge, and checks trk, ns, con and SL1/SL2 through each frame | closed in the logic: each input reaches 1 flip-flop (9 on the controller before the change, the same test), testbench 0 failures in 57,903 checks on RTL and gate level, ctrl_bench 0 failures in 827 checks. rclk now rises at fall c31 and the four outputs are registered once at rise c0, keeping the half cycle of decision time and the 94 ns of tracking (notes, design failures). The main comparator's outputs still reach 64 flip-flops, three at each decision's edge: its decision at 0 V exactly takes 10.1 ns at ss_cold and it regenerates 0.27 ns per factor e, so an output still moving at the register 31.25 ns after cclk's edge needs an input below ~1e-30 V (notes). The stock flow still closes: 0 routing violations, setup slack +0.37 ns and hold slack +0.16 ns over slow and fast with 5 % derate, 497 uW (`NUM_CORES=2 sh flow/run.sh`, this change; before it +0.27 / +0.09 ns, 531 uW). With this controller and R21's reduction (`signoff sim signoff/gelrange.toml convert peak --corner tt -j 2`, commit cd27a76): convert at tt 1.059 LSB as before, margin 10 codes, three of 18 codes moved by 1 LSB (846 to 845, 177 to 178, 11 to 10); peak ratio at tt 2.4827 against 2.8821, within the row (2.0) and the stretch (2.4) but a larger move than the review allows: the RPS part's frame 9 draws 159.5 uA against 108.5 (frames 11 and 12 53.2 and 58.2 against 44.7 and 51.8), the conventional peak 396.0 as before, the boundary part 99.9 against 117.2 uA. Open (signoff/pending, r20_peak): the cause is not diagnosed; the range comparators now fire half a cycle earlier (fall c31), when a near-Nyquist input lies further from its sampled value |
-| R21 | the reduction took the couplings onto TOP under 1 fF to ground (bits 1 and 2 light by 0.15 and 0.30 LSB in every converter row); bit 6's halves carry 1.35 fF more coupling onto TOP than their units | layout/cdac_array_units.py keeps every coupling onto TOP as extracted and checks its own output against Magic's (it writes nothing if one is missing or changed); tester/tests/test_cdac_array_units.py: a known-answer netlist with couplings onto TOP in both orders, one missing, changed, moved or grounded, and an unreadable line | partly: the reduction keeps the 28 couplings onto TOP of Magic's netlist, 8 of them under 1 fF (VDDA 0.96, tgen 0.92, b2a 0.88, bt1 0.88, b2b 0.88, b1a 0.45, b1b 0.43, bt0 0.43 fF; `python3 layout/cdac_array_units.py` on the extraction of this change). Bench cdac now prints the weights of trim units 0 and 1 beside the bits' (in Cu of a lone kit MIM, 5.445 fF; tt, nominal): on Magic's netlist bits 1, 2, 6 weigh 1.07958, 2.16011, 34.4642 Cu and trim units 0, 1 1.07919, 2.16183 Cu (`signoff sim signoff/cdac_array.toml cdac --corner tt --samples 0`); on the reduced netlist the same to 0.02 % (1.07958, 2.16011, 34.4642, 1.07900, 2.16202: `signoff sim signoff/gelrange.toml cdac --corner tt`), where the earlier reduction gave 0.99925, 1.99947, 34.4642, 1.00002, 1.99985, bits 1 and 2 and trim units 0 and 1 7 to 8 % light, and the weights' DNL 0.414 LSB against 0.311 now. Bit 6's half weighs 34.464 Cu against 32 x 1.0695 = 34.22 from bits 7 to 9 (0.23 LSB heavy). Not done: bit 6's weight made binary in the drawing, the staircase at every corner with the kept couplings (signoff/pending, cdac_bit6_weight and reduction_weights) |
+| R21 | the reduction took the couplings onto TOP under 1 fF to ground (bits 1 and 2 light by 0.15 and 0.30 LSB in every converter row); bit 6's halves carry 1.35 fF more coupling onto TOP than their units | layout/cdac_array_units.py keeps every coupling onto TOP as extracted and checks its own output against Magic's (it writes nothing if one is missing or changed); tester/tests/test_cdac_array_units.py: a known-answer netlist with couplings onto TOP in both orders, one missing, changed, moved or grounded, and an unreadable line | partly: the reduction keeps the 28 couplings onto TOP of Magic's netlist, 8 of them under 1 fF (VDDA 0.96, tgen 0.92, b2a 0.88, bt1 0.88, b2b 0.88, b1a 0.45, b1b 0.43, bt0 0.43 fF; `python3 layout/cdac_array_units.py` on the extraction of this change). Bench cdac now prints the weights of trim units 0 and 1 beside the bits' (in Cu of a lone kit MIM, 5.445 fF; tt, nominal): on Magic's netlist bits 1, 2, 6 weigh 1.07958, 2.16011, 34.4642 Cu and trim units 0, 1 1.07919, 2.16183 Cu (`signoff sim signoff/cdac_array.toml cdac --corner tt --samples 0`); on the reduced netlist the same to 0.02 % (1.07958, 2.16011, 34.4642, 1.07900, 2.16202: `signoff sim signoff/gelrange.toml cdac --corner tt`), where the earlier reduction gave 0.99925, 1.99947, 34.4642, 1.00002, 1.99985, bits 1 and 2 and trim units 0 and 1 7 to 8 % light, and the weights' DNL 0.414 LSB against 0.311 now. Bit 6's half weighs 34.464 Cu against 32 x 1.0695 = 34.22 from bits 7 to 9 (0.23 LSB heavy). Bit 6 made binary in the drawing (commit 0263dbf, layout/cdac_array.py): TOP's track runs over the gates onto TOP, on their source columns' mcons (bit 6's drain stubs ran beside TOP's for 3.3 um: 0.67 fF a half), and 17 / 16 units of halves A / B keep only 0.4 um of their met3 tab under the met4 strap (~0.042 fF less onto TOP each), so each half's coupling onto TOP, its gates counted, is 32 units' of bits 7 to 9 within 0.02 fF (Magic's netlist: 12.098 / 12.092 against 12.109 fF; 13.469 / 13.438 before). Bench cdac on Magic's netlist, nominal (`signoff sim signoff/cdac_array.toml cdac --corner C --samples 0`, extracted layout; before on commit 8dd50d3, after on 0263dbf): bit 6's error, both halves against 64 units of bits 7 to 9 (LSB = one such unit), +0.460 / +0.374 / +0.571 LSB before and -0.007 / -0.005 / -0.010 LSB after at tt / ss_cold / ff_hot (half B +1.31 / +1.30 / +1.31 fF before, -0.04 fF after); at tt bits 1, 2, 6 and trim units 0, 1 weigh 1.08041, 2.16177, 34.2167, 1.07926, 2.16215 Cu (1.07958, 2.16011, 34.4642, 1.07919, 2.16202 before), the same on the reduced netlist (`signoff sim signoff/gelrange.toml cdac --corner tt`, 0263dbf); dnl_lsb 0.085 / 0.075 / 0.086 LSB (0.311 / 0.242 / 0.370 before). The node at tt is 6241.7 fF against 6248.0 (-0.10 %: bit 6's extra and ~3 fF of TOP's wiring to VSS and to the gates' control lines are gone), so the code gain rises by about as much; the converter's rows and R22's margins were not run on it. `signoff run -j 2 signoff/cdac_array.toml` on the drawing of 0263dbf: SIGNOFF PASS, weight_dnl 0.083..0.180 / 0.094..0.180 / 0.104..0.198 LSB (5 samples; 0.306..0.397 / 0.252..0.352 / 0.382..0.466 before). Not done: the staircase at every corner with the kept couplings (signoff/pending, reduction_weights) |
 | R22 | at ff_hot the over-range margin is 7 codes at trim word 16 and each unit below 16 takes ~0.54 code from each end, so words 2 and below clip | convert with both words at 0 and at 31 at every corner, printing the code margin | open, not worked on (signoff/pending, over_range_all_words): with ~0.54 code a unit, words 0 to 31 span ~0.033 of code gain, wider than the 0.95..0.99 window leaves once the corners' spread of ~0.011 (0.975 at ss_cold to 0.986 at ff_hot at word 16, CI on commit 4540cf8) is taken from it, so the trim range must narrow as well as the non-sampling capacitance grow |
 | R23 | the wake-up left out the presets (the VCM buffer reaches 1 mV after 10.0 to 16.9 us) | wakeup bench printing each frame's preset error at every corner and at x_ff_hot_rc_high | partly: the bench (24 frames) prints each frame's largest preset error and judges the presets within their steady error (the largest of the last four frames, +1 mV); at tt (`signoff sim signoff/gelrange.toml wakeup --corner tt`, commit cd27a76, R20's controller and R21's reduction): codes and flags right from conversion 7, presets from conversion 14 (preset error ~400 mV in frames 1 to 7, 27.5 mV in 8, 13.1 to 13.2 in 9 to 12, 9.4 in 13, 7.48 in 14, steady 7.05 mV), so the wake-up is 15.17 us from the supply ramp (14.91 us from the reset's release) against 8.2 us when the presets were not counted; ss_cold, ff_hot and the crossing not run (signoff/pending, wakeup_presets) |
 | smaller | the rngcmp row of the plan had OUTP falling | the plan's revision 4 | closed: the plan's rngcmp row now has OUTP rising, as the cell, its bench and the interface document do (pending plan_rngcmp_polarity removed) |

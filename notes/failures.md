@@ -534,3 +534,19 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
 - Cause: not diagnosed. R20 has the range comparators fire at fall c31, half a cycle before they
   did; a near-Nyquist sine moves up to ~3.5 V/us, so the choice is made on an input further from
   the one sampled. Next: which CDAC frame 9 chose against the input it sampled, before and after.
+
+## cdac_array layout: bit 6's compensation, two tries that moved the wrong coupling
+- Seen (Magic's extraction of layout/cdac_array.py, before commit 0263dbf): to take ~0.69 fF a half
+  off bit 6's coupling onto TOP, the met4 strap narrowed from 0.8 to 0.3 um over bit 6's tabs gave
+  half A 0.49 fF more, not less (bit 9's half, so narrowed, 1.44 fF more). Trimming the tabs of the
+  units of column 28 in rows 0 to 5 (and their partners in column 37) took bits 1 and 2's
+  couplings onto TOP up 2 to 4 % (b2a 0.883 to 0.920 fF); bench cdac at tt read bits 1 and 2
+  0.17 and 0.34 % heavier than before the change (0.08 % each with the trim kept, the node's
+  share).
+- Cause: the narrowed strap has more edge over the met3 tab, and Magic's fringe per um of edge
+  (70.5 aF/um) outweighs the area it loses (84 aF/um2); a tab of bit 6 also shields the other nets'
+  bottom-plate tracks that run beneath it to their units higher in the column from the strap.
+- Fix: the strap stays whole; bit 6's tabs are trimmed only on units under which no other bit's
+  track runs below the strap (rows above every other net's units of the column, or whose other
+  tracks lie outside the strap); the script asserts it. Neighbours' couplings onto TOP move by
+  0.02 fF at most.
