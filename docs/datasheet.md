@@ -56,7 +56,7 @@ What is not met or not built yet is listed in signoff/pending with its best figu
 | RST_N | in | active low; released synchronously; the first frame after release is a flush. In reset every CDAC's top plates and the comparator inputs are held at VCM |
 | RPS_EN | in | 1: Range Pre-selection Sampling; 0: conventional sampling on the CDAC that SEL chooses |
 | SEL1, SEL2 | in | conventional mode: {SEL2, SEL1} = 01 CDAC1, 00 or 11 CDAC2, 10 CDAC3 |
-| TRIM1[4:0], TRIM3[4:0] | in | gain trim of CDAC1 and CDAC3, about -0.54 LSB at full scale a step (bench cdac_sample, schematic; the production trim measures it), 16 nominal (CDAC2 fixed at 16) |
+| TRIM1[4:0], TRIM3[4:0] | in | gain trim of CDAC1 and CDAC3, about -0.51 LSB at full scale a step (-0.50 / -0.51 / -0.52 at ss_cold / tt / ff_hot: bench cdac_sample, drawn array, commit 01a29a5; the production trim measures it), 16 nominal (CDAC2 fixed at 16) |
 | CODE[9:0] | out | code, ~511 at Vd = 0; valid from READY until the next READY |
 | READY | out | high for one CLK cycle (cycle 25 of the frame) when a new code is out |
 | SL1, SL2 | out | the CDAC that converted: SL1 CDAC1 (range 1, Vd > VREF/3), SL2 CDAC3 (range 3), neither CDAC2 |

@@ -534,3 +534,21 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
 - Cause: not diagnosed. R20 has the range comparators fire at fall c31, half a cycle before they
   did; a near-Nyquist sine moves up to ~3.5 V/us, so the choice is made on an input further from
   the one sampled. Next: which CDAC frame 9 chose against the input it sampled, before and after.
+
+## Over-range: trim word 0 clips at ff_hot; bench cdac_sample read its unit off a lone MIM (open)
+- Seen: bench cdac_sample printed code gain 1.057 and a node of 1147.5 units on the drawn array,
+  where the convert bench reads ~0.98 (+/-VREF to codes 11 and 1013 at tt). Mended, the bench
+  (commit 01a29a5, drawn array) gives code gain 1.0044 at word 0, ff_hot (-1.8 codes of margin at
+  +/-VREF) and 0.9571 at word 31, ss_cold: the 32 words and the corners span 48.3 units of
+  sampled capacitance where 0.95..0.99 leaves 40.9.
+- Cause: the bench divided by a lone kit MIM (5.445 fF at tt), while the drawn array's unit counts
+  its bottom-plate wiring onto TOP (5.826 fF: the DAC's whole swing over 1022 units). The gain
+  itself: the drawn TOP wiring to VSS samples and does not swing, so the fixed part of the sampled
+  capacitance moves 16.3 units over corners and crossings with the MIM's corner, and the trim's
+  31 units (0.5 code at each end a unit) do not fit beside it.
+- Tried (a probe, not committed): 60 fF on TOP that holds no charge while tracking moved the code
+  gain by +0.001, not the -0.01 hoped for: the converter compares sampled and DAC charge on one
+  node, so capacitance that neither samples nor swings leaves the gain as it is.
+- Fix proposed (review table, R22; not built): the trim's switched units halved (0.5 to 8 Cu), the
+  other halves and the 2 dummies on the trim's shared node (no charge while tracking), which keeps
+  the node and PRESET_MASK.
