@@ -82,7 +82,7 @@ array's extraction in the converter, the other blocks schematic; "model": the re
 | SNDR, 467 kHz, -0.5 dBFS, the lowest of 5 samples a corner | 56.39 | 57.75 | 58.62 | dB | model (limit 54, stretch 57) |
 | INL, 32 DC levels after trim, endpoint line | 1.032 | 1.258 | 1.806 | LSB | staircase, extracted (limit 2) |
 | gain mismatch between CDACs after trim, ss_cold, 3 samples | | 0.041..0.048 | | LSB | trim, extracted (limit 0.5) |
-| wake-up, supply ramp to the first right code and flag | 5.2 | 8.2 | 9.2 | us | wakeup, schematic array; presets not judged yet (R23) |
+| wake-up, supply ramp to right codes, flags and presets | 14.2 | 15.2 | 18.2 | us | wakeup, extracted, commits cd27a76 / 8dd50d3 (ff_hot / tt / ss_cold; 18.2 at x_ff_hot_rc_high) |
 | CDAC array area (one of six) | | 31,381 | | um2 | layout |
 
 ## Results
@@ -179,7 +179,7 @@ both configurations. The changes of design review R20 to R23 have not been throu
 signoff/pending lists each open item with its best figure; the main ones: the range threshold
 moves with the input's common mode (R19), the step between CDACs at a range boundary (R24, R25),
 the staircase at every corner with the kept couplings (R21), the over-range margin for every trim
-word (R22), a wake-up that includes the presets (R23), the simulation cost (R17).
+word (R22), the simulation cost (R17).
 
 ## Repository
 

@@ -98,7 +98,7 @@ current near a boundary, never the code.
 | peak input current from the 1 kohm driver, conventional and RPS, full-scale sine at 15/32 fs | 396 / 389 / 386 uA and 137 / 133 / 138 uA | peak, extracted, CI on commit 4540cf8 |
 | RPS presets: largest error of a CDAC's top plates against its preset before a range choice | 7.5 / 4.9 / 14.1 mV (PRESET_MASK 355, a third of the schematic array's node: signoff/pending, preset_mask) | peak, extracted, CI on commit 4540cf8 |
 | input current after a flush or a refresh against a steady frame, DC input, input common mode VREF/2 - 50 mV / VREF/2 / VREF/2 + 50 mV, tt | +4.7 / -0.4 / +3.1 % | refresh_lo, refresh_mid, refresh_hi, schematic, commit dea1c34 |
-| wake-up: supply ramp to the first conversion from which codes and range flags are right | 8.2 / 9.2 / 5.2 us (7.9 / 8.9 / 4.9 us from the reset's release); codes right from the first conversion, the range flags of inputs within 35 mV of a boundary from then on; the presets' own settling is not part of this figure yet (design review R23) | wakeup, schematic, commit dea1c34 |
+| wake-up: supply ramp to the first conversion from which codes, range flags and RPS presets (within their steady error) are right | 15.2 / 18.2 / 14.2 us, 18.2 us at the crossing x_ff_hot_rc_high, the VCM buffer's slowest start (14.9 / 17.9 / 13.9 / 17.9 us from the reset's release); codes and flags alone are right from conversion 7 / 8 / 4 (8 at the crossing); the presets come right at a refresh (every eighth frame) or after a CDAC's own conversion, so the figure moves a frame at a time | wakeup, extracted, commit cd27a76 (tt) and 8dd50d3 (the others), before bit 6's compensation |
 | sampling switch on-resistance, worst over 0..1.2 V | 339 / 425 / 349 ohm | bootstrap, schematic |
 | comparator input-referred noise, estimate from .noise (ngspice has no periodic noise analysis and its transients are silent) | 0.35 / 0.25 / 0.50 mV rms | sarcmp_noise, schematic |
 | comparator offset sigma, 10 mismatch samples at tt | 1.0 mV | sarcmp, schematic |
