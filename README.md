@@ -132,7 +132,7 @@ CPU is ngspice's and Icarus's, measured with /usr/bin/time where a figure is giv
 | ctrl_bench, ctrl_reset | the controller in Icarus: around the model (58 frames), and at gate level through reset | ctrl_bench, ctrl_reset | ~1 CPU-s each |
 | ctrl_flow | the stock flow on the controller (ORFS, sky130hd) | ctrl_route, ctrl_setup, ctrl_hold, ctrl_power | ~4 CPU-min |
 | cdac (signoff/cdac_array.toml) | the array alone: node, bit and trim-unit weights, DNL from them, MSB settling | weight_dnl | ~39 CPU-s a run on Magic's netlist, 94 s wall for its 15 runs in CI (commit c2e49d2; 200 CPU-s a run before it) |
-| iwave, wakeup, refresh_lo/mid/hi, model_budget, model_old_mim, the blocks' benches | plots, wake-up, input current after a flush, the SNDR budget, the older MIM figure, each block alone | no row (`make plots`, `make wakeup`, `make refresh`, `make model-budget`, `make model-old-mim`, `make blocks`) | iwave 705 CPU-s; wakeup ~18 CPU-min a corner on the schematic array |
+| iwave, wakeup, refresh_lo/mid/hi, model_budget, model_old_mim, the blocks' benches | plots, wake-up, input current after a flush, the SNDR budget, the older MIM figure, each block alone | no row (`make plots`, `make wakeup`, `make refresh`, `make model-budget`, `make model-old-mim`, `make blocks`) | iwave 705 CPU-s; wakeup ~37 CPU-min a corner on the extracted array (24 frames; ss_cold, ff_hot and the crossing side by side, commit 8dd50d3) |
 
 A whole-converter conversion costs 60 to 80 CPU-s on this machine (~32 was measured on commit
 4540cf8's), against the design review R17's aim of 20: the converter's spec check holds ~49,000
