@@ -121,8 +121,12 @@ over -VREF..+VREF, 10 conversions a code, in RPS mode with the trimmed words and
 off (DNL is static; with the noise on the same ramp reads 0.664 LSB at tt, the noise scattering
 single codes' counts: notes, design failures). The SNDR comes from 4096 coherent samples of a
 sine of 1913/4096 fs (467 kHz) at -0.5 dBFS with the noise on. The DNL's pattern, spikes every 64
-codes and an INL sawtooth, is the drawn array's: bit 6's halves are heavy by their switches'
-coupling onto TOP and bits 1 and 2 light by the netlist reduction (design review R21).
+codes and an INL sawtooth, is the drawn array's as it was in that run: bit 6's halves heavy by
+their switches' coupling onto TOP and bits 1 and 2 light by the netlist reduction (design review
+R21). Both are mended since (the reduction keeps every coupling onto TOP; bit 6's weight is binary
+in the drawing, commit 0263dbf: the array's weight DNL 0.085 / 0.075 / 0.086 LSB at tt / ss_cold /
+ff_hot against 0.311 / 0.242 / 0.370, bench cdac on Magic's netlist, nominal); this run predates
+them and the next CI's model run replaces it.
 
 What limits the SNDR (`make model-budget`: the sine again with one term taken out at a time, tt,
 nominal devices, the run above): quantisation with the sampler's error 45 % of the noise and
