@@ -55,7 +55,9 @@ pytest:
 # they got one, and the dnl row's fault ran its fifteen model runs one at a time); and signoff,
 # which starts the rows' runs in the rows' order, starts the power bench while staircases and
 # trims still run (at -j 6 it started after every other run and ran ~14 minutes alone). In CI
-# at -j 6, 21 ngspice held ~15 GB of the 23; a seventh bench adds at most four.
+# at -j 6, 21 ngspice held ~15 GB of the 23; a seventh bench adds at most four converter ngspice
+# and, for a staircase or model run, the model's five block runs (~1.3 GB together) for about a
+# minute. -j 7 has not been through .ci/run (notes, design failures, "CI over its 7,200 s")
 JOBS := gelrange=7
 signoff: layout
 	@set -e; for c in $(CONFIGS); do n=$$(basename $$c .toml); j=""; \

@@ -300,7 +300,8 @@ same weights and DNL; the converter's sign-off at `-j 6`, two cores a fault; not
 failures, "CI over its 7,200 s"): `.ci/run` on a clean clone, empty HOME, nothing else on the
 machine, rc 0 in 7,320 s (122 minutes): the array's sign-off SIGNOFF PASS (spec 94 s), the
 converter's SIGNOFF PASS (spec 14 of 14 rows in 6,340 s, every figure as in the runs above;
-faults 3 of 3 caught in 853 s: dnl 4.879 LSB at ss_cold with the driver fault). The power bench started after every other run of the spec check
+faults 3 of 3 caught in 853 s: dnl 4.879 LSB at ss_cold with the driver fault). The power
+bench started after every other run of the spec check
 and ran ~14 minutes alone; `-j 7` since then starts it earlier (not run through `.ci/run`).
 Measured bench by bench on that machine (CPU-s under /usr/bin/time, commit e78ce40): convert
 1,851 at tt, peak 3,532 at tt, staircase 5,899 at tt, trim 2,758 a sample at ss_cold, model ~211

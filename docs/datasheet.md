@@ -23,7 +23,8 @@ by a `signoff sim` command were made on the commit they name.
 ![layout of the CDAC array](cdac_array_layout.png)
 
 `.ci/run` on a clean clone of commit c2e49d2 (its circuits, logic and models are this text's)
-gave every figure of the table below again, each row met (both configurations SIGNOFF PASS).
+gave again every figure of the table below that a row judges, each row met (both configurations
+SIGNOFF PASS); the controller's power from a VCD (535 uW) comes only from the run its line names.
 
 ## The specification's rows
 
