@@ -73,15 +73,15 @@ array's extraction in the converter, the other blocks schematic; "model": the re
 | input, each side | 0 | VREF/2 | VREF | V | differential range +/-VREF |
 | conversion rate (CLK / 32) | | 1 | | MS/s | |
 | resolution | | 10 | | bit | |
-| peak input current, RPS, full-scale sine near Nyquist, 1 kOhm a side | 133 | 137 | 138 | uA | peak, extracted |
+| peak input current, RPS, full-scale sine near Nyquist, 1 kOhm a side | 153.6 | 159.6 | 159.6 | uA | peak, extracted |
 | the same, conventional sampling | 386 | 396 | 396 | uA | peak, extracted |
-| peak ratio, conventional / RPS | 2.79 | 2.88 | 2.93 | | peak, extracted (limit >= 2.0) |
-| analog power (VDDA and VREF), 1.8 V, 27 C | | 37.6 | | uW | power, extracted (limit 50) |
-| controller power, 32 MHz | | 531 | | uW | the flow's power report, default activity |
-| DNL, largest after trim, 5 mismatch samples a corner | 0.358 | 0.468 | 0.579 | LSB | model (limit 0.9) |
-| SNDR, 467 kHz, -0.5 dBFS, the lowest of 5 samples a corner | 56.39 | 57.75 | 58.62 | dB | model (limit 54, stretch 57) |
-| INL, 32 DC levels after trim, endpoint line | 1.032 | 1.258 | 1.806 | LSB | staircase, extracted (limit 2) |
-| gain mismatch between CDACs after trim, ss_cold, 3 samples | | 0.041..0.048 | | LSB | trim, extracted (limit 0.5) |
+| peak ratio, conventional / RPS | 2.47 | 2.48 | 2.51 | | peak, extracted (limit >= 2.0) |
+| analog power (VDDA and VREF), 1.8 V, 27 C | | 37.9 | | uW | power, extracted (limit 50) |
+| controller power, 32 MHz | | 497 | | uW | the flow's power report, default activity |
+| DNL, largest after trim, 5 mismatch samples a corner | 0.210 | 0.217 | 0.224 | LSB | model (limit 0.9) |
+| SNDR, 467 kHz, -0.5 dBFS, the lowest of 5 samples a corner | 58.63 | 59.88 | 60.28 | dB | model (limit 54, stretch 57) |
+| INL, 32 DC levels after trim, endpoint line | 0.839 | 0.839 | 1.613 | LSB | staircase, extracted (limit 2) |
+| gain mismatch between CDACs after trim, ss_cold, 3 samples | | 0.041 | | LSB | trim, extracted (limit 0.5) |
 | wake-up, supply ramp to right codes, flags and presets | 14.2 | 15.2 | 18.2 | us | wakeup, extracted, commits cd27a76 / 8dd50d3 (ff_hot / tt / ss_cold; 18.2 at x_ff_hot_rc_high) |
 | CDAC array area (one of six) | | 31,381 | | um2 | layout |
 
@@ -89,26 +89,26 @@ array's extraction in the converter, the other blocks schematic; "model": the re
 
 The specification's rows as CI judges them (`signoff run signoff/gelrange.toml`, and the
 array's own configuration). The figures are from the runs the datasheet names for each row; "a /
-b / c" is tt / ss_cold / ff_hot; "CI on commit X" is `.ci/run` on a clean clone of X. They were
-made before the changes of design review R20 and R21 described here (one register a range
-comparator output, the couplings onto TOP kept in the reduction), which move the transistor rows'
-figures and have not been run through the converter's rows yet.
+b / c" is tt / ss_cold / ff_hot; "CI on commit X" is `.ci/run` on a clean clone of X (this
+machine, empty HOME). Commit 1f49364 holds design review R20 and R21's changes: one register a
+range-comparator output, the couplings onto TOP kept in the reduction, bit 6's weight binary in
+the drawing.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| function_tt, function: largest code error, DC levels from power-up | <= 3 LSB | 1.059 / 0.781 / 1.914 LSB | convert, extracted, CI on commit 96404ea (as on 4540cf8) |
-| peak_ratio (stretch peak_ratio_stretch) | >= 2.0 (2.4) | 2.88 / 2.93 / 2.79, stretch met | peak, extracted, CI on commit 96404ea |
-| analog_power, 1.8 V, 27 C | <= 50 uW | 37.6 uW | power, extracted, CI on commit 96404ea |
-| staircase_inl, 32 levels after trim | <= 2 LSB | 1.258 / 1.032 / 1.806 LSB | staircase, extracted, CI on commit 96404ea |
-| gain_mismatch, ss_cold, 3 samples | <= 0.5 LSB | 0.041 / 0.048 / 0.048 LSB | trim, extracted, CI on commit 96404ea |
-| weight_dnl (signoff/cdac_array.toml), the array alone, 5 samples a corner | <= 0.9 LSB | 0.252 to 0.466 LSB | cdac, Magic's extraction, CI on commit 4540cf8 |
-| dnl, 5 samples a corner | <= 0.9 LSB | 0.468 / 0.358 / 0.579 LSB | model, CI on commit 96404ea and its two stopped runs rerun on 948e8b6 (datasheet) |
-| sndr (stretch sndr_stretch), 5 samples a corner | >= 54 dB (57) | 57.75 / 58.62 / 56.39 dB, stretch missed at ff_hot | model, the same runs |
-| model_agreement, tt | <= 1 LSB | 1 LSB | staircase, extracted and model, CI on commit 96404ea |
+| function_tt, function: largest code error, DC levels from power-up | <= 3 LSB | 0.816 / 0.781 / 1.972 LSB | convert, extracted, CI on commit 1f49364 |
+| peak_ratio (stretch peak_ratio_stretch) | >= 2.0 (2.4) | 2.48 / 2.47 / 2.51, stretch met | peak, extracted, CI on commit 1f49364 |
+| analog_power, 1.8 V, 27 C | <= 50 uW | 37.9 uW | power, extracted, CI on commit 1f49364 |
+| staircase_inl, 32 levels after trim | <= 2 LSB | 0.839 / 0.903 / 1.613 LSB (quantisation 0.548 / 0.613 / 0.548 of it) | staircase, extracted, CI on commit 1f49364 |
+| gain_mismatch, ss_cold, 3 samples | <= 0.5 LSB | 0.041 / 0.041 / 0.041 LSB | trim, extracted, CI on commit 1f49364 |
+| weight_dnl (signoff/cdac_array.toml), the array alone, 5 samples a corner | <= 0.9 LSB | 0.083 to 0.198 LSB | cdac, Magic's extraction, CI on commit 1f49364 |
+| dnl, 5 samples a corner | <= 0.9 LSB | 0.217 / 0.224 / 0.210 LSB | model, CI on commit 1f49364 |
+| sndr (stretch sndr_stretch), 5 samples a corner | >= 54 dB (57) | 59.88 / 60.28 / 58.63 dB, stretch met | model, CI on commit 1f49364 |
+| model_agreement, tt | <= 1 LSB | 1 LSB | staircase, extracted and model, CI on commit 1f49364 |
 | ctrl_bench | 0 failures | 0 in 827 checks | model and the controller's RTL |
 | ctrl_reset | 0 unknowns | 0 | gate level, Icarus |
-| ctrl_route / ctrl_setup / ctrl_hold | 0 / >= 0 / >= 0 ns | 0 / +0.27 / +0.09 ns | the stock flow, slow and fast, 5 % derate |
-| ctrl_power (no limit) | - | 531 uW (535 with a VCD's activity) | the flow |
+| ctrl_route / ctrl_setup / ctrl_hold | 0 / >= 0 / >= 0 ns | 0 / +0.37 / +0.16 ns | the stock flow, slow and fast, 5 % derate, CI on commit 1f49364 |
+| ctrl_power (no limit) | - | 497 uW (535 with a VCD's activity on the controller before R20) | the flow, CI on commit 1f49364 |
 
 Planted faults (docs/review.md, "Planted faults"): a topsw gate wired to the wrong phase (caught
 by function_tt), the array's PMOS drivers sized with the NMOS's factor (dnl), the code not reset
@@ -168,18 +168,23 @@ netlists`. The Makefile's head says what each does.
 
 `.ci/run` installs what it uses, builds from source and runs `make test` (empty HOME, 8 cores);
 `make test` runs the converter's configuration with `-j 7`, so that its three planted faults get
-two cores each and the power bench starts while other benches run. CI's own run of commit
-9216275 (`-j 7`, main before design review R20 to R23) passed in 6,781 s (its record gives the
-time only). The last clean-clone run on this machine, of commit c2e49d2 (`-j 6`), took 7,320 s
-(the array's spec 94 s, the converter's spec 6,340 s, its faults 853 s), rc 0, SIGNOFF PASS for
-both configurations. The changes of design review R20 to R23 have not been through `.ci/run`. Earlier runs: notes/history.md.
+two cores each and the power bench starts while other benches run. The last clean-clone run on
+this machine, of commit 1f49364 (design review R20 and R21's changes, `-j 7`, empty HOME), took
+6,952 s, rc 0: pytest 115 passed; the array's configuration SIGNOFF PASS (spec 88 s); the
+converter's SIGNOFF PASS, spec 14 of 14 rows in 5,942 s, faults 3 of 3 caught in 892 s (dnl
+4.974 LSB at ss_cold sample 2 with the driver fault, function_tt 184.5 LSB with the topsw fault,
+ctrl_reset 1,350). Short block benches (bench cdac_sample, the array's sign-off) ran beside
+it, one at a time, during part of it. CI's own run of commit 9216275 (`-j 7`) passed in
+6,781 s (its record gives the time only). A conversion of the whole converter costs 60 to 80
+CPU-s at tt (section Testbenches). Earlier runs: notes/history.md.
 
 ## Open
 
 signoff/pending lists each open item with its best figure; the main ones: the range threshold
 moves with the input's common mode (R19), the step between CDACs at a range boundary (R24, R25),
-the staircase at every corner with the kept couplings (R21), the over-range margin for every trim
-word (R22), the simulation cost (R17).
+the staircase's aim of 1.4 LSB at ff_hot (R21: 1.613), the over-range margin for every trim word
+(R22), the peak ratio's fall from 2.8 to 2.5 with one register a range-comparator output (R20),
+the simulation cost (R17).
 
 ## Repository
 

@@ -245,3 +245,16 @@ faults, which signoff runs side by side after the spec check, gets 7 // 3 = 2 co
 one: the dnl row's fault ran its fifteen model runs one after another), and the power bench,
 whose row comes after the fifteen model runs, starts while staircases and trims still run. At
 `-j 6` 21 ngspice held ~15 GB of the 23 in CI.
+
+Clean-clone CI of commit 1f49364 (design review R20: one register a range-comparator output; R21:
+the couplings onto TOP kept in the reduction and bit 6's weight binary in the drawing; the wake-up
+bench with the presets; `-j 7`): `.ci/run`, empty HOME, rc 0 in 6,952 s; pytest 115 passed; the
+array's SIGNOFF PASS (spec 88 s, weight_dnl 0.083 to 0.198 LSB); the converter's SIGNOFF PASS,
+spec 14 of 14 in 5,942 s, faults 3 of 3 in 892 s. Figures, tt / ss_cold / ff_hot: convert 0.816 /
+0.781 / 1.972 LSB (margins 11 / 13 / 7 codes); peak ratio 2.4815 / 2.4716 / 2.5114 (RPS 159.6 /
+157.4 / 153.6 uA, conventional 395.9 / 389.0 / 385.7); staircase 0.839 / 0.903 / 1.613 LSB;
+gain mismatch 0.0413 LSB in each sample; DNL 0.217 / 0.224 / 0.210 LSB; SNDR at least 59.88 /
+60.28 / 58.63 dB; power 37.94 uW; model_diff 1; controller 0 failures in 827 checks, 0 unknowns,
+0 violations, +0.37 / +0.16 ns, 497 uW. Short block benches ran beside it, one at a time, during part of
+the run.
+
