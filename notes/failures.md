@@ -588,3 +588,18 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
 - Fix proposed (review table, R22; not built): the trim's switched units halved (0.5 to 8 Cu), the
   other halves and the 2 dummies on the trim's shared node (no charge while tracking), which keeps
   the node and PRESET_MASK.
+
+## Over-range fix (R22): the staircase at ff_hot over its limit on the new array (open)
+- Seen: with the trim's switched units halved and their other halves and the dummies on tmid
+  (commit c392265, kept on the branch r22b, not on main), `signoff sim signoff/gelrange.toml staircase --corner ff_hot` on commit
+  2e5c3ff read 2.129 LSB against the row's 2 (1.613 on the array before, CI on commit 1f49364).
+  tester.staircase_floor: quantisation 0.645 of it (code gain 0.9768, offset -0.48 LSB); 16 of the
+  32 codes one off an ideal quantiser of the same gain and offset, CDAC1's near +VREF/3 (405 to
+  700 mV) up and CDAC3's near -VREF/3 (-551 to -404 mV) down, CDAC2's range tilted between them.
+  Bench convert_ends on the same commit: margins at words 0 and 31 of 12 / 14 / 8 and 19 / 22 / 16
+  codes at tt / ss_cold / ff_hot, each over the 3 asked.
+- Cause: not diagnosed. tmid's 17.5 units join TOP when tracking starts and move CDAC1's and
+  CDAC3's top plates a few mV further from their presets (an estimate); moving the presets by
+  ~5 mV took the ff_hot staircase from 1.81 to 2.42 LSB before (design review R24), whose path is
+  not found yet.
+- Next: R24's path first (design review R24), then this array again.
