@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The converter's netlist of the drawn cdac_array: Magic's extraction with its parallel MIM units
-merged and its small couplings away from TOP taken to ground, written to build/layout/cdac_array.spice (never
-committed).
+merged and its small couplings away from TOP taken to ground, written to
+build/layout/cdac_array.spice (never committed).
 
     python3 layout/cdac_array_units.py [MAGIC_NETLIST [OUT]]     (make layout)
 

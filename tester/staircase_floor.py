@@ -23,6 +23,7 @@ import sys
 from typing import Sequence
 
 from tester import measure as M
+from tester.bench import staircase_levels
 
 CODE_LINE = re.compile(r"^code_at_([+-]\d+(?:\.\d+)?)mV = (-?\d+)\s*$")
 
@@ -68,7 +69,7 @@ def read_levels(text: str) -> tuple[list[float], list[int]]:
 
 def snap(xs: Sequence[float], vref: float) -> list[float]:
     """Each printed level replaced by the staircase's exact level within 0.05 mV of it."""
-    exact = [-0.95 * vref + i * 1.9 * vref / 31 + (2 * vref / 1024) / 3 for i in range(32)]
+    exact = staircase_levels(vref)
     out = []
     for x in xs:
         near = min(exact, key=lambda e: abs(e - x))
@@ -81,8 +82,7 @@ def snap(xs: Sequence[float], vref: float) -> list[float]:
 def sweep(gain: float, vref: float, steps: int = 200) -> tuple[float, float]:
     """Lowest and highest score of an ideal quantiser of this gain on the staircase's 32 levels,
     over offsets 0 to 1 LSB in steps: the row's quantisation floor."""
-    xs = snap([-0.95 * vref + i * 1.9 * vref / 31 + (2 * vref / 1024) / 3 for i in range(32)],
-              vref)
+    xs = staircase_levels(vref)
     lsb = M.lsb_volts(vref)
     scores = [M.inl_lsb(xs, [math.floor(512 + gain * x / lsb + k / steps + 0.5) for x in xs])
               for k in range(steps)]

@@ -12,7 +12,7 @@ def ideal_codes(xs, gain, offset):
     return [math.floor(512 + gain * x / LSB + offset + 0.5) for x in xs]
 
 
-XS = [(-0.95 + 1.9 * i / 31) * 1.2 for i in range(32)]
+XS = [(-0.95 + 1.9 * i / 31) * 1.2 for i in range(32)]  # the staircase's spread, unshifted
 
 
 def test_ideal_quantiser_adds_nothing():
