@@ -132,6 +132,7 @@ CPU is ngspice's and Icarus's, measured with /usr/bin/time where a figure is giv
 | ctrl_bench, ctrl_reset | the controller in Icarus: around the model (58 frames), and at gate level through reset | ctrl_bench, ctrl_reset | ~1 CPU-s each |
 | ctrl_flow | the stock flow on the controller (ORFS, sky130hd) | ctrl_route, ctrl_setup, ctrl_hold, ctrl_power | ~4 CPU-min |
 | cdac (signoff/cdac_array.toml) | the array alone: node, bit and trim-unit weights, DNL from them, MSB settling | weight_dnl | ~39 CPU-s a run on Magic's netlist, 94 s wall for its 15 runs in CI (commit c2e49d2; 200 CPU-s a run before it) |
+| cdac_sample, cdac_ctldrv | the array with its sampling and top-plate switches: node, unit on the array, predicted code gain and margin at trim words 0, 16 and 31; the MSB halves' settling with ctldrv driving two arrays | no row (cdac_sample in `make blocks`; cdac_ctldrv by `signoff sim signoff/gelrange.toml cdac_ctldrv --corner C`; design review R22 and the review's smaller items) | cdac_sample 208 CPU-s at tt (code gain 0.9961 / 0.9800 / 0.9650 at words 0 / 16 / 31); cdac_ctldrv 37 CPU-s at ss_cold (MSB settling 19.93 ns); /usr/bin/time, commit 2a4c396's circuits, nothing else running |
 | iwave, wakeup, refresh_lo/mid/hi, model_budget, model_old_mim, the blocks' benches | plots, wake-up, input current after a flush, the SNDR budget, the older MIM figure, each block alone | no row (`make plots`, `make wakeup`, `make refresh`, `make model-budget`, `make model-old-mim`, `make blocks`) | iwave 705 CPU-s; wakeup ~37 CPU-min a corner on the extracted array (24 frames; ss_cold, ff_hot and the crossing side by side, commit 8dd50d3) |
 
 A whole-converter conversion costs 60 to 80 CPU-s on this machine (~32 was measured on commit

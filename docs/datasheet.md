@@ -106,7 +106,7 @@ current near a boundary, never the code.
 | range threshold error, nominal | 1.0 / 0.3 / 1.4 mV | rngcmp, schematic |
 | VCM buffer: power, phase margin | 13.6 / 8.0 / 21.4 uW; 69 / 76 / 64 degrees | vcmbuf, schematic |
 | CDAC array, drawn: DNL from its bit weights, 5 mismatch samples | 15 values from 0.083 to 0.198 LSB over the three corners | cdac on Magic's extraction of the array alone (signoff/cdac_array.toml), CI on commit 1f49364 |
-| CDAC array, drawn: area, wiring | 31,381 um2 (233.4 x 134.4 um), 3,210 fF | signoff/cdac_array.toml |
+| CDAC array, drawn: area, wiring | 31,381 um2 (233.4 x 134.4 um), 3,210 fF (the wiring before bit 6's compensation, commit 0263dbf, which takes ~6 fF off TOP's) | signoff/cdac_array.toml |
 
 ## Linearity and noise (model)
 

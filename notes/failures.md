@@ -555,6 +555,16 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   below the stretch 2.4. The peak bench's 16 phases reach 0.473 V of it.
 - Open (signoff/pending, r20_peak); the peak at ss_cold and ff_hot comes from the next CI run.
 
+## Staircase at ff_hot over its limit with the couplings onto TOP kept, before bit 6 was mended
+- Seen: `signoff sim signoff/gelrange.toml staircase --corner ff_hot` on commit 8dd50d3's circuits
+  (R20's controller, the reduction keeping every coupling onto TOP) read 2.032 LSB against the
+  row's 2 (1.806 in CI on commit c2e49d2 with the couplings under 1 fF taken to ground).
+- Cause: tester.staircase_floor: the code gain moved from 0.9872 to 0.9868 and with it the row's
+  quantisation part from 0.000 to 0.839 LSB; the rest is codes one off an ideal quantiser, with
+  bit 6's halves still 0.46 to 0.57 LSB heavy.
+- Fix: bit 6's weight made binary in the drawing (commit 0263dbf, the section below): 1.613 LSB
+  at ff_hot on commit 2586239 and in CI on commit 1f49364 (0.839 / 0.903 at tt / ss_cold).
+
 ## cdac_array layout: bit 6's compensation, two tries that moved the wrong coupling
 - Seen (Magic's extraction of layout/cdac_array.py, before commit 0263dbf): to take ~0.69 fF a half
   off bit 6's coupling onto TOP, the met4 strap narrowed from 0.8 to 0.3 um over bit 6's tabs gave
