@@ -18,8 +18,14 @@
 *                tester's trim and staircase): design review R12 found the first cut's peak and
 *                power windows inside the taps' start-up.
 .param tclk=31.25n tframe=1u trst={8.5*tclk} tf0={12*tclk}
-* KLU: a fifth less CPU than the default solver on this circuit (2 us at tt, 94 against 115 s)
-.option klu
+* KLU: a fifth less CPU than the default solver on this circuit (2 us at tt, 94 against 115 s).
+* bypass: a device whose terminal voltages moved less than the tolerances keeps its last currents.
+* With this clock, the convert bench took 2,197 CPU-s over tt, ss_cold and ff_hot against 2,895
+* with neither (pulse clock, no bypass); its codes stayed at tt, one code on a transition (Vd = 0
+* exactly) moved by 1 at ss_cold, and at ff_hot code_error_lsb read 1.842 against 1.972, nine codes
+* of twenty each 1 LSB apart, within what the clock's form alone moves them (notes, design failures,
+* "CI over its 7,200 s again")
+.option klu bypass=1
 
 vdda_s vdda_s 0 pwl(0 {settled*vdd} 50n {vdd})
 rdda vdda_s VDDA 1
@@ -38,7 +44,19 @@ rref vref_s VREF 10
 .ic v(xadc.top3p)={settled*vref/2} v(xadc.top3n)={settled*vref/2}
 .ic v(xadc.cmpp)={settled*vref/2} v(xadc.cmpn)={settled*vref/2}
 
-vclk_s clk_s 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n)
+* CLK: 1 ns raised-cosine edges (0 to 100 %), rising at 0 and falling at 15.625 ns of each 31.25 ns
+* period, so its mid-level crossings fall where a 1 ns linear ramp puts them. A B source sets no
+* breakpoints: a pulse source's four corners a cycle each restarted ngspice's step from a tenth of
+* the last one, and were about a third of a conversion's time points.
+.func clkph(t) {t - tclk*floor(t/tclk)}
+bclk_s clk_s 0 v = {vdd}*(clkph(time) < 1n ? 0.5-0.5*cos(pi*clkph(time)/1n) :
++ clkph(time) < 15.625n ? 1 : clkph(time) < 16.625n ? 0.5+0.5*cos(pi*(clkph(time)-15.625n)/1n) : 0)
+* The controller's bridge reads CLK at ngspice's time points, so without a time point near each
+* crossing an edge would reach the logic up to a step (as much as 5 ns) late. This source's only
+* use is its corners: one breakpoint 20 ps after each mid-level crossing (CLK then 0.96 V rising,
+* 0.84 V falling), so the logic sees each edge 20 ps after its crossing, every cycle alike.
+vclkbp clkbp 0 pwl(0 0 {0.5n+20p} 0 {16.125n+20p} 1 {tclk+0.5n+20p} 0) r={0.5n+20p}
+rclkbp clkbp 0 1k
 rclk clk_s CLK 50
 vrst_s rst_s 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 rrst rst_s RST_N 50

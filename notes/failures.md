@@ -601,7 +601,8 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
 
 ## Over-range fix (R22): the staircase at ff_hot over its limit on the new array (open)
 - Seen: with the trim's switched units halved and their other halves and the dummies on tmid
-  (commit c392265, kept on the branch r22b, not on main), `signoff sim signoff/gelrange.toml staircase --corner ff_hot` on commit
+  (commit c392265 on a branch apart from main; that branch was lost with its working copy, so this
+  note and design review R22's row are what is left of it), `signoff sim signoff/gelrange.toml staircase --corner ff_hot` on commit
   2e5c3ff read 2.129 LSB against the row's 2 (1.613 on the array before, CI on commit 1f49364).
   tester.staircase_floor: quantisation 0.645 of it (code gain 0.9768, offset -0.48 LSB); 16 of the
   32 codes one off an ideal quantiser of the same gain and offset, CDAC1's near +VREF/3 (405 to
@@ -613,3 +614,38 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   ~5 mV took the ff_hot staircase from 1.81 to 2.42 LSB before (design review R24), whose path is
   not found yet.
 - Next: R24's path first (design review R24), then this array again.
+
+## CI over its 7,200 s again: the bench clock's breakpoints and device bypass
+- Seen: CI's own run of commit 6030561 stopped at 7,200 s while its planted faults ran (the
+  converter's spec check had reported); its run of commit 9216275 passed in 6,781 s and `.ci/run`
+  of commit 1f49364 here took 6,952 s, the same work.
+- Measured (/usr/bin/time; a 2.4 us copy of the power deck at tt as signoff writes it): 4,103 time
+  points, 13,596 Newton iterations, 58.5 to 72.6 CPU-s in three runs of the same deck (this
+  machine's speed is not constant); side by side, 8 copies took 76 CPU-s each and 15 copies 89.
+  Time points a clock cycle: 24 in the quiet cycles, 40 to 110 in the bit cycles.
+- Cause: (1) the bench's clock, a pulse source, sets four breakpoints a cycle; after each ngspice
+  restarts its step at a tenth of the one before and grows it at most twofold a step, ~6 points a
+  corner, about a third of a conversion's points. (2) Every device is evaluated at every Newton
+  iteration, the idle arrays' too.
+- Fix: CLK from a B source with 1 ns raised-cosine edges and the same mid-level crossings, and one
+  breakpoint 20 ps after each crossing (a PWL source that drives only a resistor), and `.option
+  bypass=1` (benches/fixture.sp, so every whole-converter deck). The smooth clock without those
+  breakpoints cut 29 % of the points and 13 % of the CPU but left each edge to reach the logic at
+  the first time point after its crossing, up to 5 ns late in the quiet cycles.
+- Runs (`signoff sim signoff/gelrange.toml convert --corner ...`, 3 to 12 ngspice side by side,
+  CPU-s from /usr/bin/time; code_error_lsb at tt / ss_cold / ff_hot):
+  | setting | CPU-s | code_error_lsb |
+  |---|---|---|
+  | pulse clock, no bypass (commit 6030561) | 920 + 1,975 (tt; ss_cold and ff_hot) | 0.816 / 0.781 / 1.972 |
+  | smooth clock, no breakpoints | 815 at tt | 0.816 / - / 1.842 |
+  | the same with reltol 1e-4 | 1,461 at ff_hot | - / - / 1.842, the same codes |
+  | the same with bypass | 640 at tt, 1,389 for ss_cold and ff_hot | 0.816 / 0.781 / 1.842 |
+  | pulse clock with bypass | 2,549 | 0.816 / 0.781 / 2.249 |
+  | clock with breakpoints at the crossings | 874 at ff_hot | - / - / 1.632 |
+  | the same with bypass (taken) | 2,197 | 0.816 / 0.781 / 1.842 |
+  At tt every code stayed; at ss_cold only Vd = 0 exactly (on a transition) moved, 511 to 512.
+  At ff_hot the figure reads 1.63 to 2.25 LSB over these settings, nine codes of twenty moving by
+  1 LSB between them: there the codes near a transition are decided by where ngspice puts its
+  time points (the clock's detection among them), and the staircase at ff_hot can move as much.
+  Tightening reltol tenfold moved none, so it is not the Newton tolerance.
+
