@@ -19,13 +19,11 @@
 *                power windows inside the taps' start-up.
 .param tclk=31.25n tframe=1u trst={8.5*tclk} tf0={12*tclk}
 * KLU: a fifth less CPU than the default solver on this circuit (2 us at tt, 94 against 115 s).
-* bypass: a device whose terminal voltages moved less than the tolerances keeps its last currents.
-* With this clock, the convert bench took 2,197 CPU-s over tt, ss_cold and ff_hot against 2,895
-* with neither (pulse clock, no bypass); its codes stayed at tt, one code on a transition (Vd = 0
-* exactly) moved by 1 at ss_cold, and at ff_hot code_error_lsb read 1.842 against 1.972, nine codes
-* of twenty each 1 LSB apart, within what the clock's form alone moves them (notes, design failures,
-* "CI over its 7,200 s again")
-.option klu bypass=1
+* No device bypass (.option bypass=1): it saved a fifth of the convert bench's CPU at tt, but with
+* it the staircase at ff_hot read 2.097 LSB (this clock; `.ci/run` of commit 296def6) and 1.968
+* (the pulse clock), with gain errors of 0.33 and 0.38 LSB read on identical nominal CDACs, against
+* 1.516 and none without it (notes, design failures, "CI over its 7,200 s again")
+.option klu
 
 vdda_s vdda_s 0 pwl(0 {settled*vdd} 50n {vdd})
 rdda vdda_s VDDA 1

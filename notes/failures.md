@@ -615,7 +615,7 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   not found yet.
 - Next: R24's path first (design review R24), then this array again.
 
-## CI over its 7,200 s again: the bench clock's breakpoints and device bypass
+## CI over its 7,200 s again: the bench clock's breakpoints
 - Seen: CI's own run of commit 6030561 stopped at 7,200 s while its planted faults ran (the
   converter's spec check had reported); its run of commit 9216275 passed in 6,781 s and `.ci/run`
   of commit 1f49364 here took 6,952 s, the same work.
@@ -623,29 +623,35 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   points, 13,596 Newton iterations, 58.5 to 72.6 CPU-s in three runs of the same deck (this
   machine's speed is not constant); side by side, 8 copies took 76 CPU-s each and 15 copies 89.
   Time points a clock cycle: 24 in the quiet cycles, 40 to 110 in the bit cycles.
-- Cause: (1) the bench's clock, a pulse source, sets four breakpoints a cycle; after each ngspice
+- Cause: the bench's clock, a pulse source, sets four breakpoints a cycle; after each ngspice
   restarts its step at a tenth of the one before and grows it at most twofold a step, ~6 points a
-  corner, about a third of a conversion's points. (2) Every device is evaluated at every Newton
-  iteration, the idle arrays' too.
+  corner, about a third of a conversion's points.
 - Fix: CLK from a B source with 1 ns raised-cosine edges and the same mid-level crossings, and one
-  breakpoint 20 ps after each crossing (a PWL source that drives only a resistor), and `.option
-  bypass=1` (benches/fixture.sp, so every whole-converter deck). The smooth clock without those
-  breakpoints cut 29 % of the points and 13 % of the CPU but left each edge to reach the logic at
-  the first time point after its crossing, up to 5 ns late in the quiet cycles.
-- Runs (`signoff sim signoff/gelrange.toml convert --corner ...`, 3 to 12 ngspice side by side,
-  CPU-s from /usr/bin/time; code_error_lsb at tt / ss_cold / ff_hot):
-  | setting | CPU-s | code_error_lsb |
-  |---|---|---|
-  | pulse clock, no bypass (commit 6030561) | 920 + 1,975 (tt; ss_cold and ff_hot) | 0.816 / 0.781 / 1.972 |
-  | smooth clock, no breakpoints | 815 at tt | 0.816 / - / 1.842 |
-  | the same with reltol 1e-4 | 1,461 at ff_hot | - / - / 1.842, the same codes |
-  | the same with bypass | 640 at tt, 1,389 for ss_cold and ff_hot | 0.816 / 0.781 / 1.842 |
-  | pulse clock with bypass | 2,549 | 0.816 / 0.781 / 2.249 |
-  | clock with breakpoints at the crossings | 874 at ff_hot | - / - / 1.632 |
-  | the same with bypass (taken) | 2,197 | 0.816 / 0.781 / 1.842 |
-  At tt every code stayed; at ss_cold only Vd = 0 exactly (on a transition) moved, 511 to 512.
-  At ff_hot the figure reads 1.63 to 2.25 LSB over these settings, nine codes of twenty moving by
+  breakpoint 20 ps after each crossing (a PWL source that drives only a resistor), so that the
+  logic sees every edge 20 ps after its crossing (benches/fixture.sp, every whole-converter deck).
+  The smooth clock without those breakpoints cut 29 % of the points and 13 % of the CPU but left
+  each edge to reach the logic at the first time point after its crossing, up to 5 ns late in the
+  quiet cycles.
+- Runs (`signoff sim signoff/gelrange.toml BENCH --corner ...`, 3 to 12 ngspice side by side on
+  this machine, CPU-s from /usr/bin/time):
+  | setting | convert: CPU-s | convert: code_error_lsb tt / ss_cold / ff_hot | staircase ff_hot |
+  |---|---|---|---|
+  | pulse clock (commit 6030561) | 920 at tt; 1,975 for ss_cold and ff_hot | 0.816 / 0.781 / 1.972 | 1.613 (CI on commit 1f49364) |
+  | smooth clock, no breakpoints | 815 at tt | 0.816 / - / 1.842 | - |
+  | the same, reltol 1e-4 | 1,461 at ff_hot | - / - / 1.842, the same codes | - |
+  | the same with `.option bypass=1` | 640 at tt; 1,389 for ss_cold and ff_hot | 0.816 / 0.781 / 1.842 | - |
+  | pulse clock with bypass | 2,549 for the three | 0.816 / 0.781 / 2.249 | 1.968, model_diff_lsb 2 |
+  | edges seen 20 ps after the crossing (taken) | 874 at ff_hot | - / - / 1.632 | 1.516, 2,777 CPU-s |
+  | the same with bypass | 2,197 for the three | 0.816 / 0.781 / 1.842 | 2.097 (below) |
+  At tt every convert code stayed; at ss_cold only Vd = 0 exactly (on a transition) moved. At
+  ff_hot the figure reads 1.63 to 2.25 LSB over these settings, nine codes of twenty moving by
   1 LSB between them: there the codes near a transition are decided by where ngspice puts its
-  time points (the clock's detection among them), and the staircase at ff_hot can move as much.
-  Tightening reltol tenfold moved none, so it is not the Newton tolerance.
-
+  time points, the clock's detection among them. A tenfold tighter reltol moved none.
+- Tried and not taken: `.option bypass=1`. `.ci/run` of commit 296def6 (this clock with bypass,
+  empty HOME) took 3,327 s (spec 2,926 s, faults 3 of 3 in 345 s) but failed staircase_inl at
+  ff_hot, 2.097 LSB, where the row had been met (tt 0.968, ss_cold 0.903); with the pulse clock and
+  bypass the trim read gain errors of 0.33 and 0.38 LSB on CDAC1 and CDAC3, identical nominal
+  arrays that read 0 without it. Bypass keeps a device's last currents while its voltages move
+  less than the tolerances, which is too coarse for transitions read to a sixteenth of an LSB.
+- Found on the way (design review R24): at ff_hot the main comparator's decision at sub-mV
+  residues follows its own kickback, not the residue (section "R24: the comparator's kickback").
