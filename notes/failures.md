@@ -655,3 +655,35 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   less than the tolerances, which is too coarse for transitions read to a sixteenth of an LSB.
 - Found on the way (design review R24): at ff_hot the main comparator's decision at sub-mV
   residues follows its own kickback, not the residue (section "R24: the comparator's kickback").
+
+## R24: the comparator's kickback decides sub-mV residues at ff_hot (open, narrowed)
+- Probe (decks written for it, not committed): the converter at ff_hot, nominal devices, drawn
+  array extracted, trim words 16, RPS, DC levels stepped at cycle 25.5 as the tester does, frames
+  alternating between CDAC2 (395.4 to 396.3 mV) and CDAC1 (405.0 to 405.9 mV); CMPP, CMPN, the
+  top plates and sarcmp's internal nodes written out; the comparator input read 0.5 ns before
+  each cclk rise. Runs on the bench clock of commit 892a209; the first three with bypass (commit
+  296def6), the last without.
+- The DAC is not the path: the step of every decision matches between CDAC1 and CDAC2 frames
+  within 0.05 mV (525.5, 261.8, 130.8, 65.4, 32.7, 16.4, 8.2, 4.1, 2.03 mV), and the analog value
+  after ten decisions (the code plus the last residue over the LSB step) lies on one line over
+  both CDACs within ~0.03 LSB (0.415 code a mV). Leakage is not either: at ff_hot an idle
+  topsw leaks 45 / 25 pA from CMPP / CMPN and an open bootstrap 0.65 nA into a 6 pF top plate
+  (DC, a probe deck), under 0.07 mV over a conversion.
+- The comparator is: the last decision does not follow the residue's sign below ~0.7 mV. Without
+  bypass: residues -0.72, -0.46, -0.21 mV (CDAC2) decide 1, 1, 0 and -0.56, -0.30, -0.05 mV
+  (CDAC1) decide 1, 1, 0; with bypass the same levels gave other decisions (CDAC2 monotonic about
+  -0.4 mV, CDAC1 1, 1, 0, 0 up to +0.13 mV). A 5.3 pF probe capacitor on each of CMPP and CMPN
+  halved the residues and still left a CDAC1 decision of 0 at +0.10 mV.
+- What the internal nodes show (no bypass, 405.3 and 405.6 mV): the clock edge lifts DP and DN to
+  2.39 V (VDDA 1.98) through the reset devices, the pair's turn-on pulls the inputs' common mode
+  by ~28 mV, and the input difference moves by +0.24 to +0.47 mV in the first 0.4 ns, the same in
+  every frame; the drains integrate only a few mV (DP - DN +1.1, +1.8, +0.3, -0.4 mV at 0.2 to
+  0.8 ns) before the latch regenerates, and XP - XN changes sign once or twice before it commits
+  (+0.03, +2.5, -5.2 mV at 0.8, 1.0, 1.2 ns). So near a transition the code follows the latch's
+  own start, and anything that moves a time point moves the code: the function and staircase
+  figures at ff_hot that moved between simulator settings (section above), and the ~1 LSB steps
+  between CDACs at the boundaries (design review R24, R25).
+- Next: a comparator whose input pair integrates to a decision before its latch starts (a preamp
+  or a double-tail stage, or less clock feedthrough into DP and DN), and a sarcmp bench case that
+  steps the residue as a conversion does and checks that the last decisions follow its sign down
+  to ~0.1 mV at every corner; then the staircase and the boundary step again.
