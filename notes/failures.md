@@ -666,7 +666,7 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
 - The DAC is not the path: the step of every decision matches between CDAC1 and CDAC2 frames
   within 0.05 mV (525.5, 261.8, 130.8, 65.4, 32.7, 16.4, 8.2, 4.1, 2.03 mV), and the analog value
   after ten decisions (the code plus the last residue over the LSB step) lies on one line over
-  both CDACs within ~0.03 LSB (0.415 code a mV). Leakage is not either: at ff_hot an idle
+  both CDACs within ~0.05 LSB (0.41 to 0.43 code a mV). Leakage is not either: at ff_hot an idle
   topsw leaks 45 / 25 pA from CMPP / CMPN and an open bootstrap 0.65 nA into a 6 pF top plate
   (DC, a probe deck), under 0.07 mV over a conversion.
 - The comparator is: the last decision does not follow the residue's sign below ~0.7 mV. Without
