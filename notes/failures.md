@@ -683,7 +683,7 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   own start, and anything that moves a time point moves the code: the function and staircase
   figures at ff_hot that moved between simulator settings (section above), and the ~1 LSB steps
   between CDACs at the boundaries (design review R24, R25).
-- Where the early move comes from (a probe at ff_hot on commit 6554ded, no bypass: CDAC2
+- Where the early move comes from (a probe at ff_hot on the circuits and bench clock of commit 892a209: CDAC2
   converting 1.3, +/-200 and +/-396 mV, the top plates written out): the comparator's turn-on
   pulls both top plates down ~12 mV (its input pair's channel charge), and the plates' bottom
   drivers take that charge back through unequal paths (PMOS to VREF, NMOS to VSS, the VCM switch),
