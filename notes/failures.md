@@ -683,18 +683,18 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   own start, and anything that moves a time point moves the code: the function and staircase
   figures at ff_hot that moved between simulator settings (section above), and the ~1 LSB steps
   between CDACs at the boundaries (design review R24, R25).
-- Where the early move comes from (a probe at ff_hot on the circuits and bench clock of commit 892a209: CDAC2
-  converting 1.3, +/-200 and +/-396 mV, the top plates written out): the comparator's turn-on
-  pulls both top plates down ~12 mV (its input pair's channel charge), and the plates' bottom
-  drivers take that charge back through unequal paths (PMOS to VREF, NMOS to VSS, the VCM switch),
-  so a common-mode kick becomes a differential one that depends on the bit pattern. At the tenth
-  decision the top plates' difference moves by +0.01 / +0.39 / +0.57 mV at codes 512 / 596 / 678
-  and by the same with the opposite sign at 427 / 345, 0.3 ns after cclk rises, and back within
-  ~2 ns; at the fifth decision by +1.05 mV at code 512. The comparator decides inside that
-  window at ff_hot (1 to 1.5 ns), so its effective threshold follows the pattern and its own
-  regeneration time (design review R24's outward codes far from mid-scale, where CDAC1 and CDAC3
-  convert). The lumped probe of sarcmp alone (ideal 6 pF plates, three topsw, 800 ohm or the
-  switches) decided every residue from -1.0 to +1.0 mV by its sign.
+- Where the early move comes from (a probe at ff_hot on the circuits and bench clock of commit
+  892a209: CDAC2 converting 1.3, +/-200 and +/-396 mV, the top plates written out): the
+  comparator's turn-on pulls both top plates down ~12 mV (its input pair's channel charge), and
+  the plates' bottom drivers take that charge back through unequal paths (PMOS to VREF, NMOS to
+  VSS, the VCM switch), so a common-mode kick becomes a differential one that depends on the bit
+  pattern. At the tenth decision the top plates' difference moves by +0.01 / +0.39 / +0.57 mV at
+  codes 512 / 596 / 678 and by the same with the opposite sign at 427 / 345, 0.3 ns after cclk
+  rises, and back within ~2 ns; at the fifth decision by +1.05 mV at code 512. The comparator
+  decides inside that window at ff_hot (1 to 1.5 ns), so its effective threshold follows the
+  pattern and its own regeneration time (design review R24's outward codes far from mid-scale,
+  where CDAC1 and CDAC3 convert). The lumped probe of sarcmp alone (ideal 6 pF plates, three
+  topsw, 800 ohm or the switches) decided every residue from -1.0 to +1.0 mV by its sign.
 - Next: cut the common-mode kick at its source (a smaller channel charge in the input pair, an
   isolating preamp or a double-tail stage), or make the plates' bottom paths alike at the kick's
   time scale, or decide after the kick has settled; and a sarcmp bench case that
