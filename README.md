@@ -73,14 +73,14 @@ array's extraction in the converter, the other blocks schematic; "model": the re
 | input, each side | 0 | VREF/2 | VREF | V | differential range +/-VREF |
 | conversion rate (CLK / 32) | | 1 | | MS/s | |
 | resolution | | 10 | | bit | |
-| peak input current, RPS, full-scale sine near Nyquist, 1 kOhm a side | 153.6 | 159.6 | 159.6 | uA | peak, extracted |
-| the same, conventional sampling | 386 | 396 | 396 | uA | peak, extracted |
-| peak ratio, conventional / RPS | 2.47 | 2.48 | 2.51 | | peak, extracted (limit >= 2.0) |
+| peak input current, RPS, full-scale sine near Nyquist, 1 kOhm a side | 153.7 | 159.2 | 159.2 | uA | peak, extracted |
+| the same, conventional sampling | 385 | 395 | 395 | uA | peak, extracted |
+| peak ratio, conventional / RPS | 2.475 | 2.484 | 2.506 | | peak, extracted (limit >= 2.0) |
 | analog power (VDDA and VREF), 1.8 V, 27 C | | 37.9 | | uW | power, extracted (limit 50) |
 | controller power, 32 MHz | | 497 | | uW | the flow's power report, default activity |
 | DNL, largest after trim, 5 mismatch samples a corner | 0.210 | 0.217 | 0.224 | LSB | model (limit 0.9) |
 | SNDR, 467 kHz, -0.5 dBFS, the lowest of 5 samples a corner | 58.63 | 59.88 | 60.28 | dB | model (limit 54, stretch 57) |
-| INL, 32 DC levels after trim, endpoint line | 0.839 | 0.839 | 1.613 | LSB | staircase, extracted (limit 2) |
+| INL, 32 DC levels after trim, endpoint line | 0.871 | 0.871 | 1.516 | LSB | staircase, extracted (limit 2) |
 | gain mismatch between CDACs after trim, ss_cold, 3 samples | | 0.041 | | LSB | trim, extracted (limit 0.5) |
 | wake-up, supply ramp to right codes, flags and presets | 14.2 | 15.2 | 18.2 | us | wakeup, extracted, commits cd27a76 / 8dd50d3 (ff_hot / tt / ss_cold; 18.2 at x_ff_hot_rc_high) |
 | CDAC array area (one of six) | | 31,381 | | um2 | layout |
@@ -90,25 +90,27 @@ array's extraction in the converter, the other blocks schematic; "model": the re
 The specification's rows as CI judges them (`signoff run signoff/gelrange.toml`, and the
 array's own configuration). The figures are from the runs the datasheet names for each row; "a /
 b / c" is tt / ss_cold / ff_hot; "CI on commit X" is `.ci/run` on a clean clone of X (this
-machine, empty HOME). Commit 1f49364 holds design review R20 and R21's changes: one register a
+machine, empty HOME). Commit 892a209 holds design review R20 and R21's changes (one register a
 range-comparator output, the couplings onto TOP kept in the reduction, bit 6's weight binary in
-the drawing.
+the drawing) and the bench clock whose edges reach the logic 20 ps after their crossings (notes,
+design failures, "CI over its 7,200 s again"); the model's rows and the controller's do not
+simulate that clock.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| function_tt, function: largest code error, DC levels from power-up | <= 3 LSB | 0.816 / 0.781 / 1.972 LSB | convert, extracted, CI on commit 1f49364 |
-| peak_ratio (stretch peak_ratio_stretch) | >= 2.0 (2.4) | 2.48 / 2.47 / 2.51, stretch met | peak, extracted, CI on commit 1f49364 |
-| analog_power, 1.8 V, 27 C | <= 50 uW | 37.9 uW | power, extracted, CI on commit 1f49364 |
-| staircase_inl, 32 levels after trim | <= 2 LSB | 0.839 / 0.903 / 1.613 LSB (quantisation 0.548 / 0.613 / 0.548 of it) | staircase, extracted, CI on commit 1f49364 |
-| gain_mismatch, ss_cold, 3 samples | <= 0.5 LSB | 0.041 / 0.041 / 0.041 LSB | trim, extracted, CI on commit 1f49364 |
-| weight_dnl (signoff/cdac_array.toml), the array alone, 5 samples a corner | <= 0.9 LSB | 0.083 to 0.198 LSB | cdac, Magic's extraction, CI on commit 1f49364 |
-| dnl, 5 samples a corner | <= 0.9 LSB | 0.217 / 0.224 / 0.210 LSB | model, CI on commit 1f49364 |
-| sndr (stretch sndr_stretch), 5 samples a corner | >= 54 dB (57) | 59.88 / 60.28 / 58.63 dB, stretch met | model, CI on commit 1f49364 |
-| model_agreement, tt | <= 1 LSB | 1 LSB | staircase, extracted and model, CI on commit 1f49364 |
+| function_tt, function: largest code error, DC levels from power-up | <= 3 LSB | 0.974 / 0.781 / 1.632 LSB | convert, extracted, CI on commit 892a209 |
+| peak_ratio (stretch peak_ratio_stretch) | >= 2.0 (2.4) | 2.484 / 2.475 / 2.506, stretch met | peak, extracted, CI on commit 892a209 |
+| analog_power, 1.8 V, 27 C | <= 50 uW | 37.95 uW | power, extracted, CI on commit 892a209 |
+| staircase_inl, 32 levels after trim | <= 2 LSB | 0.871 / 0.903 / 1.516 LSB (quantisation 0.645 / 0.613 / 0.935 of it: tester.staircase_floor on that run's codes) | staircase, extracted, CI on commit 892a209 |
+| gain_mismatch, ss_cold, 3 samples | <= 0.5 LSB | 0.041 / 0.041 / 0.041 LSB | trim, extracted, CI on commit 892a209 |
+| weight_dnl (signoff/cdac_array.toml), the array alone, 5 samples a corner | <= 0.9 LSB | 0.083 to 0.198 LSB | cdac, Magic's extraction, CI on commit 892a209 |
+| dnl, 5 samples a corner | <= 0.9 LSB | 0.217 / 0.224 / 0.210 LSB | model, CI on commit 892a209 |
+| sndr (stretch sndr_stretch), 5 samples a corner | >= 54 dB (57) | 59.88 / 60.28 / 58.63 dB, stretch met | model, CI on commit 892a209 |
+| model_agreement, tt | <= 1 LSB | 1 LSB | staircase, extracted and model, CI on commit 892a209 |
 | ctrl_bench | 0 failures | 0 in 827 checks | model and the controller's RTL |
 | ctrl_reset | 0 unknowns | 0 | gate level, Icarus |
-| ctrl_route / ctrl_setup / ctrl_hold | 0 / >= 0 / >= 0 ns | 0 / +0.37 / +0.16 ns | the stock flow, slow and fast, 5 % derate, CI on commit 1f49364 |
-| ctrl_power (no limit) | - | 497 uW (535 with a VCD's activity on the controller before R20) | the flow, CI on commit 1f49364 |
+| ctrl_route / ctrl_setup / ctrl_hold | 0 / >= 0 / >= 0 ns | 0 / +0.37 / +0.16 ns | the stock flow, slow and fast, 5 % derate, CI on commit 892a209 |
+| ctrl_power (no limit) | - | 497 uW (535 with a VCD's activity on the controller before R20) | the flow, CI on commit 892a209 |
 
 Planted faults (docs/review.md, "Planted faults"): a topsw gate wired to the wrong phase (caught
 by function_tt), the array's PMOS drivers sized with the NMOS's factor (dnl), the code not reset
@@ -135,10 +137,12 @@ CPU is ngspice's and Icarus's, measured with /usr/bin/time where a figure is giv
 | cdac_sample, cdac_ctldrv | the array with its sampling and top-plate switches: node, unit on the array, predicted code gain and margin at trim words 0, 16 and 31; the MSB halves' settling with ctldrv driving two arrays | no row (cdac_sample in `make blocks`; cdac_ctldrv by `signoff sim signoff/gelrange.toml cdac_ctldrv --corner C`; design review R22 and the review's smaller items) | cdac_sample 208 CPU-s at tt (code gain 0.9961 / 0.9800 / 0.9650 at words 0 / 16 / 31); cdac_ctldrv 37 CPU-s at ss_cold (MSB settling 19.93 ns); /usr/bin/time, commit 2a4c396's circuits, nothing else running |
 | iwave, wakeup, refresh_lo/mid/hi, model_budget, model_old_mim, the blocks' benches | plots, wake-up, input current after a flush, the SNDR budget, the older MIM figure, each block alone | no row (`make plots`, `make wakeup`, `make refresh`, `make model-budget`, `make model-old-mim`, `make blocks`) | iwave 705 CPU-s; wakeup ~37 CPU-min a corner on the extracted array (24 frames; ss_cold, ff_hot and the crossing side by side, commit 8dd50d3) |
 
-A whole-converter conversion costs 60 to 80 CPU-s on this machine (~32 was measured on commit
-4540cf8's), against the design review R17's aim of 20: the converter's spec check holds ~49,000
-CPU-s, about 100 minutes of eight cores (signoff/pending, sim_cost). The history of these costs
-is in notes/history.md.
+The CPU figures above were measured on the earlier sessions' machines. A whole-converter
+conversion cost 60 to 80 CPU-s there (~32 on commit 4540cf8's) and costs ~22 to 28 on this
+session's (a 2.4 us deck at tt, pulse clock; 12 % less with the clock of commit 892a209), against
+design review R17's aim of 20 (signoff/pending, sim_cost). On this machine, with the clock of
+commit 892a209 and other runs beside them: convert 874 CPU-s at ff_hot, staircase 2,777 CPU-s at
+ff_hot. The history of these costs is in notes/history.md.
 
 ## Layout
 
@@ -169,21 +173,24 @@ netlists`. The Makefile's head says what each does.
 
 `.ci/run` installs what it uses, builds from source and runs `make test` (empty HOME, 8 cores);
 `make test` runs the converter's configuration with `-j 7`, so that its three planted faults get
-two cores each and the power bench starts while other benches run. The last clean-clone run on
-this machine, of commit 1f49364 (design review R20 and R21's changes, `-j 7`, empty HOME), took
-6,952 s, rc 0: pytest 115 passed; the array's configuration SIGNOFF PASS (spec 88 s); the
-converter's SIGNOFF PASS, spec 14 of 14 rows in 5,942 s, faults 3 of 3 caught in 892 s (dnl
-4.974 LSB at ss_cold sample 2 with the driver fault, function_tt 184.5 LSB with the topsw fault,
-ctrl_reset 1,350). Short block benches (bench cdac_sample, the array's sign-off) ran beside
-it, one at a time, during part of it. CI's own run of commit 9216275 (`-j 7`) passed in
-6,781 s (its record gives the time only). A conversion of the whole converter costs 60 to 80
-CPU-s at tt (section Testbenches). Earlier runs: notes/history.md.
+two cores each and the power bench starts while other benches run. The last clean-clone run, of
+commit 892a209 on this session's machine (`-j 7`, empty HOME), took 3,784 s, rc 0: pytest 115
+passed; the array's configuration SIGNOFF PASS (spec 36 s); the converter's SIGNOFF PASS, spec 14
+of 14 rows in 3,348 s, faults 3 of 3 caught in 383 s. Four short probe decks of one ngspice each
+(notes, design failures, R24) ran beside it. This machine is faster than the earlier sessions':
+`.ci/run` of commit 1f49364 took 6,952 s on one of them (spec 5,942 s), and CI's own run of commit
+9216275 passed in 6,781 s, while its run of commit 6030561 stopped at 7,200 s during the faults.
+The bench clock of commit 892a209 (no pulse source's breakpoints) takes 12 % of a converter
+deck's CPU away: a 2.4 us copy of the power deck at tt took 75.4 CPU-s and 11,966 Newton
+iterations against 85.7 and 13,596 with the pulse clock, side by side under CI's load here; the
+same deck took 58.5 to 72.6 CPU-s alone on the pulse clock, ~22 to 28 CPU-s a conversion on this
+machine (section Testbenches). Earlier runs: notes/history.md.
 
 ## Open
 
 signoff/pending lists each open item with its best figure; the main ones: the range threshold
 moves with the input's common mode (R19), the step between CDACs at a range boundary (R24, R25),
-the staircase's aim of 1.4 LSB at ff_hot (R21: 1.613), the over-range margin for every trim word
+the staircase's aim of 1.4 LSB at ff_hot (R21: 1.516), the over-range margin for every trim word
 (R22), the peak ratio's fall from 2.8 to 2.5 with one register a range-comparator output (R20),
 the simulation cost (R17).
 

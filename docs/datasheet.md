@@ -22,25 +22,26 @@ by a `signoff sim` command were made on the commit they name.
 
 ![layout of the CDAC array](cdac_array_layout.png)
 
-`.ci/run` on a clean clone of commit 1f49364 (its circuits, logic and models are this text's)
-gave every figure of the table below that a row judges, each row met (both configurations
+`.ci/run` on a clean clone of commit 892a209 (its circuits, logic and models are this text's; its
+bench clock reaches the logic 20 ps after each crossing, notes, design failures, "CI over its
+7,200 s again") gave every figure of the table below that a row judges, each row met (both configurations
 SIGNOFF PASS); the controller's power from a VCD (535 uW) comes only from the run its line names.
 
 ## The specification's rows
 
 | row | limit | figure (tt / ss_cold / ff_hot) | margin, worst | run |
 |---|---|---|---|---|
-| peak input current, conventional over RPS, full-scale sine near Nyquist, 1 kOhm a side | >= 2.0 (stretch 2.4) | 2.48 / 2.47 / 2.51 | 0.47 (stretch met) | peak, extracted, CI on commit 1f49364 |
-| 32 DC levels after trim, largest distance from the endpoint line | <= 2 LSB | 0.839 / 0.903 / 1.613 LSB (of which an ideal quantiser of the same gain and offset scores 0.548 / 0.613 / 0.548: tester.staircase_floor) | 0.39 LSB | staircase, extracted, CI on commit 1f49364 |
-| gain mismatch between the CDACs after trim, ss_cold, 3 fixed-seed mismatch samples | <= 0.5 LSB | 0.041 LSB in each of the 3 samples, both words at 16 | 0.46 LSB | trim, extracted, CI on commit 1f49364 |
-| largest \|DNL\| after trim, 5 fixed-seed mismatch samples a corner | <= 0.9 LSB | 0.217 / 0.224 / 0.210 LSB (the largest of each corner's five samples) | 0.68 LSB | model, CI on commit 1f49364 |
-| SNDR near Nyquist (467 kHz, -0.5 dBFS), 5 samples a corner | >= 54 dB (stretch 57) | 59.88 / 60.28 / 58.63 dB (the lowest of five; up to 59.98 / 60.50 / 58.96) | 4.6 dB (stretch met) | model, CI on commit 1f49364 |
-| analog power, VDDA and VREF, 1.8 V, 27 C, 1 MS/s | <= 50 uW | 37.9 uW (VDDA 22.5, VREF 15.5; VDDD 3.2 apart) | 12.1 uW | power, extracted, CI on commit 1f49364 |
-| the model against the transistors, 32-level staircase after trim, tt | <= 1 LSB | 1 LSB; 2 LSB at ss_cold, where no row judges it (signoff/pending, model_dac_settling) | 0 | staircase, extracted and model, CI on commit 1f49364 |
-| function: DC levels from power-up, largest code error from the endpoint line | <= 3 LSB | 0.816 / 0.781 / 1.972 LSB | 1.03 LSB | convert, extracted, CI on commit 1f49364 |
-| controller: self-checking bench around the model | 0 failures | 0 failures in 827 checks over 58 frames | - | ctrl_bench (Icarus, the controller's RTL inside the model), CI on commit 1f49364 |
-| controller: reset, routing, slack at slow and fast with 5 % derate | 0 / 0 / >= 0 / >= 0 | 0 unknowns; 0 violations; setup +0.37 ns, hold +0.16 ns | - | ctrl_reset, ctrl_flow, CI on commit 1f49364 |
-| controller power (reported, no limit) | - | 497 uW with OpenSTA's default activity (CI on commit 1f49364); 535 uW with the activity of a VCD of 20 conversions on the controller before design review R20 (commit 4540cf8's) | - | ctrl_flow; `make ctrl-power-vcd` (flow/power_vcd.sh), not rerun on this controller |
+| peak input current, conventional over RPS, full-scale sine near Nyquist, 1 kOhm a side | >= 2.0 (stretch 2.4) | 2.484 / 2.475 / 2.506 | 0.475 (stretch met) | peak, extracted, CI on commit 892a209 |
+| 32 DC levels after trim, largest distance from the endpoint line | <= 2 LSB | 0.871 / 0.903 / 1.516 LSB (of which an ideal quantiser of the same gain and offset scores 0.645 / 0.613 / 0.935: tester.staircase_floor) | 0.48 LSB | staircase, extracted, CI on commit 892a209 |
+| gain mismatch between the CDACs after trim, ss_cold, 3 fixed-seed mismatch samples | <= 0.5 LSB | 0.041 LSB in each of the 3 samples, both words at 16 | 0.46 LSB | trim, extracted, CI on commit 892a209 |
+| largest \|DNL\| after trim, 5 fixed-seed mismatch samples a corner | <= 0.9 LSB | 0.217 / 0.224 / 0.210 LSB (the largest of each corner's five samples) | 0.68 LSB | model, CI on commit 892a209 |
+| SNDR near Nyquist (467 kHz, -0.5 dBFS), 5 samples a corner | >= 54 dB (stretch 57) | 59.88 / 60.28 / 58.63 dB (the lowest of five; up to 59.98 / 60.50 / 58.96) | 4.6 dB (stretch met) | model, CI on commit 892a209 |
+| analog power, VDDA and VREF, 1.8 V, 27 C, 1 MS/s | <= 50 uW | 37.95 uW (VDDA 22.46, VREF 15.49; VDDD 3.24 apart) | 12.05 uW | power, extracted, CI on commit 892a209 |
+| the model against the transistors, 32-level staircase after trim, tt | <= 1 LSB | 1 LSB; 2 LSB at ss_cold, where no row judges it (signoff/pending, model_dac_settling) | 0 | staircase, extracted and model, CI on commit 892a209 |
+| function: DC levels from power-up, largest code error from the endpoint line | <= 3 LSB | 0.974 / 0.781 / 1.632 LSB | 1.37 LSB | convert, extracted, CI on commit 892a209 |
+| controller: self-checking bench around the model | 0 failures | 0 failures in 827 checks over 58 frames | - | ctrl_bench (Icarus, the controller's RTL inside the model), CI on commit 892a209 |
+| controller: reset, routing, slack at slow and fast with 5 % derate | 0 / 0 / >= 0 / >= 0 | 0 unknowns; 0 violations; setup +0.37 ns, hold +0.16 ns | - | ctrl_reset, ctrl_flow, CI on commit 892a209 |
+| controller power (reported, no limit) | - | 497 uW with OpenSTA's default activity (CI on commit 892a209); 535 uW with the activity of a VCD of 20 conversions on the controller before design review R20 (commit 4540cf8's) | - | ctrl_flow; `make ctrl-power-vcd` (flow/power_vcd.sh), not rerun on this controller |
 
 What is not met or not built yet is listed in signoff/pending with its best figure.
 
@@ -95,9 +96,9 @@ current near a boundary, never the code.
 
 | figure | value (tt / ss_cold / ff_hot) | bench, netlist |
 |---|---|---|
-| input range: codes of Vd = -VREF and +VREF, trim words 16 | 11 and 1012 / 13 and 1010 / 7 and 1015: an over-range margin of 11 / 13 / 7 codes (design review R3; other trim words: signoff/pending, over_range_all_words) | convert, extracted, CI on commit 1f49364 |
-| peak input current from the 1 kohm driver, conventional and RPS, full-scale sine at 15/32 fs | 396 / 389 / 386 uA and 160 / 157 / 154 uA (the range is chosen a cycle before tracking starts, design review R20: signoff/pending, r20_peak) | peak, extracted, CI on commit 1f49364 |
-| RPS presets: largest error of a CDAC's top plates against its preset before a range choice | 7.1 / 4.6 / 12.9 mV (PRESET_MASK 355, a third of the schematic array's node: signoff/pending, preset_mask) | peak, extracted, CI on commit 1f49364 |
+| input range: codes of Vd = -VREF and +VREF, trim words 16 | 10 and 1013 / 13 and 1010 / 8 and 1015: an over-range margin of 10 / 13 / 8 codes (design review R3; other trim words: signoff/pending, over_range_all_words) | convert, extracted, CI on commit 892a209 |
+| peak input current from the 1 kohm driver, conventional and RPS, full-scale sine at 15/32 fs | 395 / 389 / 385 uA and 159 / 157 / 154 uA (the range is chosen a cycle before tracking starts, design review R20: signoff/pending, r20_peak) | peak, extracted, CI on commit 892a209 |
+| RPS presets: largest error of a CDAC's top plates against its preset before a range choice | 7.1 / 4.6 / 12.9 mV (PRESET_MASK 355, a third of the schematic array's node: signoff/pending, preset_mask) | peak, extracted, CI on commit 892a209 |
 | input current after a flush or a refresh against a steady frame, DC input, input common mode VREF/2 - 50 mV / VREF/2 / VREF/2 + 50 mV, tt | +4.7 / -0.4 / +3.1 % | refresh_lo, refresh_mid, refresh_hi, schematic, commit dea1c34 |
 | wake-up: supply ramp to the first conversion from which codes, range flags and RPS presets (within their steady error) are right | 15.2 / 18.2 / 14.2 us, 18.2 us at the crossing x_ff_hot_rc_high, the VCM buffer's slowest start (14.9 / 17.9 / 13.9 / 17.9 us from the reset's release); codes and flags alone are right from conversion 7 / 8 / 4 (8 at the crossing); the presets come right at a refresh (every eighth frame) or after a CDAC's own conversion, so the figure moves a frame at a time | wakeup, extracted, commit cd27a76 (tt) and 8dd50d3 (the others), before bit 6's compensation |
 | sampling switch on-resistance, worst over 0..1.2 V | 339 / 425 / 349 ohm | bootstrap, schematic |
@@ -127,7 +128,7 @@ their switches' coupling onto TOP and bits 1 and 2 light by the netlist reductio
 R21). Both are mended since (the reduction keeps every coupling onto TOP; bit 6's weight is binary
 in the drawing, commit 0263dbf: the array's weight DNL 0.085 / 0.075 / 0.086 LSB at tt / ss_cold /
 ff_hot against 0.311 / 0.242 / 0.370, bench cdac on Magic's netlist, nominal); this run predates
-them (with them, CI on commit 1f49364: DNL 0.217 / 0.224 / 0.210 LSB, SNDR at least 59.88 /
+them (with them, CI on commit 892a209: DNL 0.217 / 0.224 / 0.210 LSB, SNDR at least 59.88 /
 60.28 / 58.63 dB; the plots are not remade).
 
 What limits the SNDR (`make model-budget`: the sine again with one term taken out at a time, tt,

@@ -258,3 +258,21 @@ gain mismatch 0.0413 LSB in each sample; DNL 0.217 / 0.224 / 0.210 LSB; SNDR at 
 0 violations, +0.37 / +0.16 ns, 497 uW. Short block benches ran beside it, one at a time, during part of
 the run.
 
+
+Clean-clone CI of commit 296def6 (the bench clock without a pulse source's breakpoints, edges seen
+20 ps after their crossings, and `.option bypass=1`; a later session's machine, faster than the
+earlier ones): `.ci/run`, empty HOME, rc 2 in 3,327 s: the converter's spec 13 of 14 in 2,926 s,
+staircase_inl 2.097 LSB at ff_hot over its 2 (tt 0.968, ss_cold 0.903); faults 3 of 3 in 345 s.
+Bypass was taken out (notes, design failures, "CI over its 7,200 s again").
+
+Clean-clone CI of commit 892a209 (that clock, no bypass; the same machine): `.ci/run`, empty HOME,
+rc 0 in 3,784 s; pytest 115 passed; the array's SIGNOFF PASS (spec 36 s); the converter's SIGNOFF
+PASS, spec 14 of 14 in 3,348 s, faults 3 of 3 in 383 s. Figures, tt / ss_cold / ff_hot: convert
+0.974 / 0.781 / 1.632 LSB (margins 10 / 13 / 8 codes); peak ratio 2.4839 / 2.4750 / 2.5060 (RPS
+159.2 / 157.2 / 153.7 uA, conventional 395.5 / 389.0 / 385.3); staircase 0.871 / 0.903 / 1.516
+LSB (quantisation 0.645 / 0.613 / 0.935); gain mismatch 0.0413 LSB in each sample; DNL 0.217 /
+0.224 / 0.210 LSB; SNDR at least 59.88 / 60.28 / 58.63 dB; power 37.95 uW; model_diff 1; the
+controller's figures as before. Four probe decks of one ngspice each ran beside it. Its spec
+check's timeline (run folders' times): convert 980 to 1,000 s, peak 2,005 to 2,094 s, staircases
+2,105 to 2,150 s each (ss_cold and ff_hot from 980 s), trim samples ~1,100 s each, model runs
+~100 s each, power 754 s from 2,595 s, alone for its last ~180 s.
