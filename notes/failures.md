@@ -695,6 +695,14 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   pattern and its own regeneration time (design review R24's outward codes far from mid-scale,
   where CDAC1 and CDAC3 convert). The lumped probe of sarcmp alone (ideal 6 pF plates, three
   topsw, 800 ohm or the switches) decided every residue from -1.0 to +1.0 mV by its sign.
+- A lumped reproduction (a probe deck, not committed; ff_hot, sarcmp and three topsw as in the
+  converter, each 6 pF plate split between a path of 50 ohm to VREF and one of 100 ohm to VSS in
+  the share of code ~683, the resistances guessed, not extracted; ten decisions with the
+  conversion's residues, the last swept from -1.0 to +1.0 mV): the last decision's threshold sits
+  near -0.5 mV (decides 1 from -0.47 mV up); with the share of code 512, or with both paths at
+  75 ohm, near 0 (between -0.09 and 0 mV); with the input pair at 6 / 0.5 um in place of 12 / 2
+  (an eighth of the area, so of the kick), near 0 at both shares. Its offset (~4.5 mV sigma for
+  the pair, a global offset of the codes) and noise against the plan's budget are not checked.
 - Next: cut the common-mode kick at its source (a smaller channel charge in the input pair, an
   isolating preamp or a double-tail stage), or make the plates' bottom paths alike at the kick's
   time scale, or decide after the kick has settled; and a sarcmp bench case that
