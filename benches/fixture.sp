@@ -51,8 +51,8 @@ bclk_s clk_s 0 v = {vdd}*(clkph(time) < 1n ? 0.5-0.5*cos(pi*clkph(time)/1n) :
 + clkph(time) < 15.625n ? 1 : clkph(time) < 16.625n ? 0.5+0.5*cos(pi*(clkph(time)-15.625n)/1n) : 0)
 * The controller's bridge reads CLK at ngspice's time points, so without a time point near each
 * crossing an edge would reach the logic up to a step (as much as 5 ns) late. This source's only
-* use is its corners: one breakpoint 20 ps after each mid-level crossing (CLK then 0.96 V rising,
-* 0.84 V falling), so the logic sees each edge 20 ps after its crossing, every cycle alike.
+* use is its corners: one breakpoint 20 ps after each mid-level crossing (CLK then at 53 % of VDD
+* rising, 47 % falling), so the logic sees each edge at most 20 ps after its crossing.
 vclkbp clkbp 0 pwl(0 0 {0.5n+20p} 0 {16.125n+20p} 1 {tclk+0.5n+20p} 0) r={0.5n+20p}
 rclkbp clkbp 0 1k
 rclk clk_s CLK 50

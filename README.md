@@ -87,14 +87,14 @@ array's extraction in the converter, the other blocks schematic; "model": the re
 
 ## Results
 
-The specification's rows as CI judges them (`signoff run signoff/gelrange.toml`, and the
-array's own configuration). The figures are from the runs the datasheet names for each row; "a /
-b / c" is tt / ss_cold / ff_hot; "CI on commit X" is `.ci/run` on a clean clone of X (this
-machine, empty HOME). Commit 892a209 holds design review R20 and R21's changes (one register a
-range-comparator output, the couplings onto TOP kept in the reduction, bit 6's weight binary in
-the drawing) and the bench clock whose edges reach the logic 20 ps after their crossings (notes,
-design failures, "CI over its 7,200 s again"); the model's rows and the controller's do not
-simulate that clock.
+The specification's rows as CI judges them (`signoff run signoff/gelrange.toml`, and the array's
+own configuration). The figures are from the runs the datasheet names for each row; "a / b / c" is
+tt / ss_cold / ff_hot; "CI on commit X" is `.ci/run` on a clean clone of X (this machine, empty
+HOME). Commit 892a209 holds design review R20 and R21's changes (one register a range-comparator
+output, the couplings onto TOP kept in the reduction, bit 6's weight binary in the drawing) and
+the bench clock whose edges reach the logic at most 20 ps after their crossings (notes, design
+failures, "CI over its 7,200 s again"); the model's rows and the controller's do not simulate that
+clock.
 
 | row | limit | figure | source |
 |---|---|---|---|
@@ -141,8 +141,8 @@ The CPU figures above were measured on the earlier sessions' machines. A whole-c
 conversion cost 60 to 80 CPU-s there (~32 on commit 4540cf8's) and costs ~22 to 28 on this
 session's (a 2.4 us deck at tt, pulse clock; 12 % less with the clock of commit 892a209), against
 design review R17's aim of 20 (signoff/pending, sim_cost). On this machine, with the clock of
-commit 892a209 and other runs beside them: convert 874 CPU-s at ff_hot, staircase 2,777 CPU-s at
-ff_hot. The history of these costs is in notes/history.md.
+commit 892a209 and other runs beside them (`signoff sim signoff/gelrange.toml convert` and
+`staircase --corner ff_hot` under /usr/bin/time): convert 874 CPU-s, staircase 2,777 CPU-s. The history of these costs is in notes/history.md.
 
 ## Layout
 

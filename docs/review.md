@@ -49,7 +49,7 @@ R19's repair are the next piece of work: not worked on here.
 | id | finding | case that shows it | result |
 |---|---|---|---|
 | R20 | the range decision reached nine flip-flops (choice, trk, ns_f), all loading the asynchronous comparator outputs at fall c0; a late decision could make them disagree | `make -C rtl test`: tests/rtl/one_register.py on the gate-level netlist (each of r1p, r1n, r3p, r3n must reach exactly one flip-flop; known-answer tests in tests/rtl/test_one_register.py); the controller testbench holds the register at all 16 values of the four outputs, and one decision 0.1 ns after the registering edge, and checks trk, ns, con and SL1/SL2 through each frame | closed in the logic: each input reaches 1 flip-flop (9 on the controller before the change, the same test), testbench 0 failures in 57,903 checks on RTL and gate level, ctrl_bench 0 failures in 827 checks. rclk now rises at fall c31 and the four outputs are registered once at rise c0, keeping the half cycle of decision time and the 94 ns of tracking (notes, design failures). The main comparator's outputs still reach 64 flip-flops, three at each decision's edge: its decision at 0 V exactly takes 10.1 ns at ss_cold and it regenerates 0.27 ns per factor e, so an output still moving at the register 31.25 ns after cclk's edge needs an input below ~1e-30 V (notes). The stock flow still closes: 0 routing violations, setup slack +0.37 ns and hold slack +0.16 ns over slow and fast with 5 % derate, 497 uW (`NUM_CORES=2 sh flow/run.sh`, this change; before it +0.27 / +0.09 ns, 531 uW). With this controller and R21's reduction (`signoff sim signoff/gelrange.toml convert peak --corner tt -j 2`, commit cd27a76): convert at tt 1.059 LSB as before, margin 10 codes, three of 18 codes moved by 1 LSB (846 to 845, 177 to 178, 11 to 10); peak ratio at tt 2.4827 against 2.8821, within the row (2.0) and the stretch (2.4) but a larger move than the review allows: the RPS part's frame 9 draws 159.5 uA against 108.5 (frames 11 and 12 53.2 and 58.2 against 44.7 and 51.8), the conventional peak 396.0 as before, the boundary part 99.9 against 117.2 uA. Cause (notes, design failures): the range is now chosen a whole cycle before tracking begins, against half a cycle; from the deck's input, frame 9 reads Vd = -0.432 V at the decision and -0.327 V when tracking starts, so it tracks from CDAC3's preset (0.473 V away) instead of CDAC2's (0.327 V), and its current follows that distance (337 against 332 uA/V); the other 15 frames choose alike at both instants. Under R20's rule a window that opens after the register's edge starts tracking a cycle after the decision; opening it earlier needs a cleared register state apart from an undecided comparator's, not built. CI on commit 1f49364 (this controller, the couplings kept, bit 6 binary): peak ratio 2.4815 / 2.4716 / 2.5114 at tt / ss_cold / ff_hot (2.88 / 2.93 / 2.79 before R20), convert 0.816 / 0.781 / 1.972 LSB, margins 11 / 13 / 7 codes, flow +0.37 / +0.16 ns. Open (signoff/pending, r20_peak): about 2.3 at the worst phase of the 15/32 fs sine (estimate) |
-| R21 | the reduction took the couplings onto TOP under 1 fF to ground (bits 1 and 2 light by 0.15 and 0.30 LSB in every converter row); bit 6's halves carry 1.35 fF more coupling onto TOP than their units | layout/cdac_array_units.py keeps every coupling onto TOP as extracted and checks its own output against Magic's (it writes nothing if one is missing or changed); tester/tests/test_cdac_array_units.py: a known-answer netlist with couplings onto TOP in both orders, one missing, changed, moved or grounded, and an unreadable line | partly: the reduction keeps the 28 couplings onto TOP of Magic's netlist, 8 of them under 1 fF (VDDA 0.96, tgen 0.92, b2a 0.88, bt1 0.88, b2b 0.88, b1a 0.45, b1b 0.43, bt0 0.43 fF; `python3 layout/cdac_array_units.py` on the extraction of this change). Bench cdac now prints the weights of trim units 0 and 1 beside the bits' (in Cu of a lone kit MIM, 5.445 fF; tt, nominal): on Magic's netlist bits 1, 2, 6 weigh 1.07958, 2.16011, 34.4642 Cu and trim units 0, 1 1.07919, 2.16183 Cu (`signoff sim signoff/cdac_array.toml cdac --corner tt --samples 0`); on the reduced netlist the same to 0.02 % (1.07958, 2.16011, 34.4642, 1.07900, 2.16202: `signoff sim signoff/gelrange.toml cdac --corner tt`), where the earlier reduction gave 0.99925, 1.99947, 34.4642, 1.00002, 1.99985, bits 1 and 2 and trim units 0 and 1 7 to 8 % light, and the weights' DNL 0.414 LSB against 0.311 now. Bit 6's half weighs 34.464 Cu against 32 x 1.0695 = 34.22 from bits 7 to 9 (0.23 LSB heavy). Bit 6 made binary in the drawing (commit 0263dbf, layout/cdac_array.py): TOP's track runs over the gates onto TOP, on their source columns' mcons (bit 6's drain stubs ran beside TOP's for 3.3 um: 0.67 fF a half), and 17 / 16 units of halves A / B keep only 0.4 um of their met3 tab under the met4 strap (~0.042 fF less onto TOP each), so each half's coupling onto TOP, its gates counted, is 32 units' of bits 7 to 9 within 0.02 fF (Magic's netlist: 12.098 / 12.092 against 12.109 fF; 13.469 / 13.438 before). Bench cdac on Magic's netlist, nominal (`signoff sim signoff/cdac_array.toml cdac --corner C --samples 0`, extracted layout; before on commit 8dd50d3, after on 0263dbf): bit 6's error, both halves against 64 units of bits 7 to 9 (LSB = one such unit), +0.460 / +0.374 / +0.571 LSB before and -0.007 / -0.005 / -0.010 LSB after at tt / ss_cold / ff_hot (half B +1.31 / +1.30 / +1.31 fF before, -0.04 fF after); at tt bits 1, 2, 6 and trim units 0, 1 weigh 1.08041, 2.16177, 34.2167, 1.07926, 2.16215 Cu (1.07958, 2.16011, 34.4642, 1.07919, 2.16202 before), the same on the reduced netlist (`signoff sim signoff/gelrange.toml cdac --corner tt`, 0263dbf); dnl_lsb 0.085 / 0.075 / 0.086 LSB (0.311 / 0.242 / 0.370 before). The node at tt is 6241.7 fF against 6248.0 (-0.10 %: bit 6's extra and ~3 fF of TOP's wiring to VSS and to the gates' control lines are gone), so the code gain rises by about as much; the converter's rows and R22's margins were not run on it. `signoff run -j 2 signoff/cdac_array.toml` on the drawing of 0263dbf: SIGNOFF PASS, weight_dnl 0.083..0.180 / 0.094..0.180 / 0.104..0.198 LSB (5 samples; 0.306..0.397 / 0.252..0.352 / 0.382..0.466 before). The staircase row with the couplings kept (`signoff sim signoff/gelrange.toml staircase --corner C`, extracted; split by `python3 -m tester.staircase_floor`: the same 32 codes' least-squares gain and offset rounded by an ideal quantiser and scored as the row give its quantisation part, and every code lay within 1 LSB of that ideal quantiser's in every run here): before the couplings were kept, 1.258 / 1.032 / 1.806 LSB at tt / ss_cold / ff_hot, of which quantisation 0.806 / 0.742 / 0.000 (CI on commit c2e49d2); couplings kept, bit 6 still heavy: ff_hot 2.032 LSB, quantisation 0.839 (commit 8dd50d3's circuits), over the row's 2; couplings kept and bit 6 binary: tt 0.839 LSB, quantisation 0.548 (commit 808fb99), ff_hot 1.613 LSB, quantisation 0.548 (commit 2586239); CI on commit 1f49364: 0.839 / 0.903 / 1.613 LSB at tt / ss_cold / ff_hot, quantisation 0.548 / 0.613 / 0.548. An ideal quantiser scores 0 to 0.968 LSB on the row's 32 levels by its gain and offset (`python3 -m tester.staircase_floor --sweep G 1.2`, G 0.95 to 0.99: 0.48 to 0.94 at its best and worst offsets; 0 where a level's step is a whole number of codes, as at 0.9872), so the row's 2 LSB leaves about 1 LSB to the converter. Aim 1.4 LSB: met at tt and ss_cold, missed at ff_hot (1.613; 1.516 with quantisation 0.935 in CI on commit 892a209, whose bench clock reaches the logic 20 ps after each crossing: 0.871 / 0.903 / 1.516 LSB, quantisation 0.645 / 0.613 / 0.935; signoff/pending, reduction_weights). With these mends the model's rows read DNL 0.217 / 0.224 / 0.210 LSB (0.468 / 0.358 / 0.579 before) and SNDR at least 59.88 / 60.28 / 58.63 dB, the stretch's 57 now met at ff_hot (CI on commit 1f49364) |
+| R21 | the reduction took the couplings onto TOP under 1 fF to ground (bits 1 and 2 light by 0.15 and 0.30 LSB in every converter row); bit 6's halves carry 1.35 fF more coupling onto TOP than their units | layout/cdac_array_units.py keeps every coupling onto TOP as extracted and checks its own output against Magic's (it writes nothing if one is missing or changed); tester/tests/test_cdac_array_units.py: a known-answer netlist with couplings onto TOP in both orders, one missing, changed, moved or grounded, and an unreadable line | partly: the reduction keeps the 28 couplings onto TOP of Magic's netlist, 8 of them under 1 fF (VDDA 0.96, tgen 0.92, b2a 0.88, bt1 0.88, b2b 0.88, b1a 0.45, b1b 0.43, bt0 0.43 fF; `python3 layout/cdac_array_units.py` on the extraction of this change). Bench cdac now prints the weights of trim units 0 and 1 beside the bits' (in Cu of a lone kit MIM, 5.445 fF; tt, nominal): on Magic's netlist bits 1, 2, 6 weigh 1.07958, 2.16011, 34.4642 Cu and trim units 0, 1 1.07919, 2.16183 Cu (`signoff sim signoff/cdac_array.toml cdac --corner tt --samples 0`); on the reduced netlist the same to 0.02 % (1.07958, 2.16011, 34.4642, 1.07900, 2.16202: `signoff sim signoff/gelrange.toml cdac --corner tt`), where the earlier reduction gave 0.99925, 1.99947, 34.4642, 1.00002, 1.99985, bits 1 and 2 and trim units 0 and 1 7 to 8 % light, and the weights' DNL 0.414 LSB against 0.311 now. Bit 6's half weighs 34.464 Cu against 32 x 1.0695 = 34.22 from bits 7 to 9 (0.23 LSB heavy). Bit 6 made binary in the drawing (commit 0263dbf, layout/cdac_array.py): TOP's track runs over the gates onto TOP, on their source columns' mcons (bit 6's drain stubs ran beside TOP's for 3.3 um: 0.67 fF a half), and 17 / 16 units of halves A / B keep only 0.4 um of their met3 tab under the met4 strap (~0.042 fF less onto TOP each), so each half's coupling onto TOP, its gates counted, is 32 units' of bits 7 to 9 within 0.02 fF (Magic's netlist: 12.098 / 12.092 against 12.109 fF; 13.469 / 13.438 before). Bench cdac on Magic's netlist, nominal (`signoff sim signoff/cdac_array.toml cdac --corner C --samples 0`, extracted layout; before on commit 8dd50d3, after on 0263dbf): bit 6's error, both halves against 64 units of bits 7 to 9 (LSB = one such unit), +0.460 / +0.374 / +0.571 LSB before and -0.007 / -0.005 / -0.010 LSB after at tt / ss_cold / ff_hot (half B +1.31 / +1.30 / +1.31 fF before, -0.04 fF after); at tt bits 1, 2, 6 and trim units 0, 1 weigh 1.08041, 2.16177, 34.2167, 1.07926, 2.16215 Cu (1.07958, 2.16011, 34.4642, 1.07919, 2.16202 before), the same on the reduced netlist (`signoff sim signoff/gelrange.toml cdac --corner tt`, 0263dbf); dnl_lsb 0.085 / 0.075 / 0.086 LSB (0.311 / 0.242 / 0.370 before). The node at tt is 6241.7 fF against 6248.0 (-0.10 %: bit 6's extra and ~3 fF of TOP's wiring to VSS and to the gates' control lines are gone), so the code gain rises by about as much; the converter's rows and R22's margins were not run on it. `signoff run -j 2 signoff/cdac_array.toml` on the drawing of 0263dbf: SIGNOFF PASS, weight_dnl 0.083..0.180 / 0.094..0.180 / 0.104..0.198 LSB (5 samples; 0.306..0.397 / 0.252..0.352 / 0.382..0.466 before). The staircase row with the couplings kept (`signoff sim signoff/gelrange.toml staircase --corner C`, extracted; split by `python3 -m tester.staircase_floor`: the same 32 codes' least-squares gain and offset rounded by an ideal quantiser and scored as the row give its quantisation part, and every code lay within 1 LSB of that ideal quantiser's in every run here): before the couplings were kept, 1.258 / 1.032 / 1.806 LSB at tt / ss_cold / ff_hot, of which quantisation 0.806 / 0.742 / 0.000 (CI on commit c2e49d2); couplings kept, bit 6 still heavy: ff_hot 2.032 LSB, quantisation 0.839 (commit 8dd50d3's circuits), over the row's 2; couplings kept and bit 6 binary: tt 0.839 LSB, quantisation 0.548 (commit 808fb99), ff_hot 1.613 LSB, quantisation 0.548 (commit 2586239); CI on commit 1f49364: 0.839 / 0.903 / 1.613 LSB at tt / ss_cold / ff_hot, quantisation 0.548 / 0.613 / 0.548. An ideal quantiser scores 0 to 0.968 LSB on the row's 32 levels by its gain and offset (`python3 -m tester.staircase_floor --sweep G 1.2`, G 0.95 to 0.99: 0.48 to 0.94 at its best and worst offsets; 0 where a level's step is a whole number of codes, as at 0.9872), so the row's 2 LSB leaves about 1 LSB to the converter. Aim 1.4 LSB: met at tt and ss_cold, missed at ff_hot (1.613; 1.516 with quantisation 0.935 in CI on commit 892a209, whose bench clock reaches the logic at most 20 ps after each crossing: 0.871 / 0.903 / 1.516 LSB, quantisation 0.645 / 0.613 / 0.935; signoff/pending, reduction_weights). With these mends the model's rows read DNL 0.217 / 0.224 / 0.210 LSB (0.468 / 0.358 / 0.579 before) and SNDR at least 59.88 / 60.28 / 58.63 dB, the stretch's 57 now met at ff_hot (CI on commit 1f49364) |
 | R22 | at ff_hot the over-range margin is 7 codes at trim word 16 and each unit below 16 takes ~0.54 code from each end, so words 2 and below clip | convert with both words at 0 and at 31 at every corner, printing the code margin | open; bench built, fix proposed and not applied (signoff/pending, over_range_all_words). Bench cdac_sample now takes its unit from the array (the DAC's whole swing over its 1022 units, on a floating array: 5.826 / 7.171 / 4.686 fF at tt / ss_cold / ff_hot, against a lone kit MIM's 5.445 / 6.790 / 4.304) and measures, on three samplers built as in the converter (bootstrap, topsw, 15 fF of top wire) at trim words 0, 16 and 31, the code gain k = C_s / C_swing = g VREF / D (g the sampled gain, D the DAC's whole swing on the same held node, so the hold capacitance cancels) and the code margin at +/-VREF before the comparator's offset, 511.5 - 511 k. Drawn array (Magic's extraction, reduced), other cells schematic; `signoff sim signoff/gelrange.toml cdac_sample --corner tt`, `... --corner ss_cold,ff_hot -j 2`, `signoff sim records/crossings.toml cdac_sample --corner x_ss_cold_rc_low,x_ff_hot_rc_high -j 2` and `... --corner x_tt_rc_low,x_ff_lowv_hot -j 1`, all on commit 01a29a5. k at words 0 / 16 / 31 (margin, codes): tt 0.9962 / 0.9801 / 0.9651 (2.4 / 10.7 / 18.3); ss_cold 0.9873 / 0.9717 / 0.9571 (7.0 / 14.9 / 22.4); ff_hot 1.0044 / 0.9882 / 0.9731 (-1.8 / 6.5 / 14.2); x_ss_cold_rc_low 0.9977 / 0.9821 / 0.9675; x_ff_hot_rc_high 0.9921 / 0.9760 / 0.9611; x_tt_rc_low 1.0028 / 0.9866 / 0.9715 (-0.9 / 7.3 / 15.1); x_ff_lowv_hot 0.9962 / 0.9803 / 0.9654. At word 16 the predicted margins, 10.7 / 14.9 / 6.5, stand beside the convert bench's 10 / 13 / 7 (CI on commit 4540cf8, which adds the comparator's offset and whole codes). One trim unit is 1.025 / 0.994 / 1.033 of the array's units, 0.51 / 0.50 / 0.52 code at each end. Sampled capacitance C_s runs from 978.2 units (ss_cold, word 31) to 1026.5 (ff_hot, word 0), 48.3 units, where 0.95..0.99 of 1022 leaves 40.9 (970.9 to 1011.8): the fixed part's spread over corners and crossings (978.2 to 994.5, 16.3 units) plus the trim's 31 units (30.8 to 32.0). So no shift of C_s alone fits: the trim must narrow to at most ~24.6 units (a unit of at most ~0.79 of today's). Added capacitance that neither samples nor swings does not help: it divides the sampled charge and the DAC's alike. A probe (plain ngspice on signoff's generated ff_hot deck of this bench, word 16, two samplers changed, not committed): 60 fF on TOP held on TOP while tracking and on VCM after moved k from 0.9882 to 0.9892 while the sampled gain fell 1.1 %; 60 fF to VSS (samples, does not swing) raised k to 1.0008 (+12.8 units, 60 fF over 4.686). What lowers k is capacitance taken out of the sampled one. Proposal, in the array (schematic and drawing together; not applied here, the drawing is not changed in this step): (1) the trim's switched units halved, 0.5 / 1 / 2 / 4 / 8 Cu, the other halves of today's 1..16 Cu (15.5 Cu) with their bottoms on the trim's shared node for good (on TOP while tracking, on VCM after: they hold no charge and do not swing), so that C_s(w) = C_s(31) + (31 - w) tau / 2; (2) the 2 dummy units' bottoms moved from VSS to that node (each taken as a lone kit MIM, 0.93 of the array's unit: -1.84 to -1.89 units of C_s at every word). On the measured C_s(31) and tau, k then runs from 0.9553 (ss_cold, word 31: 978.19 - 1.89 = 976.30 units) to 0.9870 (ff_hot, word 0: 994.53 + 16.00 - 1.84 = 1008.69), predicted margins 7.2 to 23.4 codes; tt 0.9633 to 0.9788; the crossings 0.9592 to 0.9853 (x_tt_rc_low, word 0: 8.0 codes). Halving the trim alone would leave ff_hot's word 0 at 0.9888, 1.2 units under the window's top. Every MIM stays on TOP and only bottoms move, so the node, and with it each preset, stays where it is: PRESET_MASK as it is (355). Had the node grown by dC instead, the mask keeping the presets is 355 (C_node + dC) / C_node, 359 for 1 %. A third of the drawn node with its switches and wire reads 358.8 / 360.3 / 362.2 units at ss_cold / tt / ff_hot (this bench; signoff/pending, preset_mask, R24). Costs: the trim's reach halves to about -4.1 / +3.8 LSB at full scale from word 16, against the plan's budget for an untrimmed spread of -8 / +7.5 LSB (section Budgets, gain mismatch; the simulated spread is 0.13 LSB); the tester's nominal step (0.5 LSB) and its accepted range (0.3..0.8) halve with it; the 0.5 Cu unit is a MIM of half the area, to be drawn. Not run: the convert bench with both words at 0 and at 31 (the case asked), which needs the changed array Built apart from main on the branch r22b (commit d7a0265: the proposal above, and bit 4's driver PMOS at 0.84 um after the array's sign-off failed weight_dnl at ss_cold sample 4 with it at 0.42): the array's sign-off passes; bench convert_ends (`signoff sim signoff/gelrange.toml convert_ends --corner tt,ss_cold,ff_hot -j 3`, extracted) gives margins of 12 / 14 / 8 codes at word 0 and 19 / 22 / 16 at word 31; the trim at ss_cold works at the halved step (0.082 LSB, 2 samples); but the staircase at ff_hot reads 2.129 LSB, over the row's 2, in R24's pattern (notes, design failures), so it waits for R24 |
 | R23 | the wake-up left out the presets (the VCM buffer reaches 1 mV after 10.0 to 16.9 us) | wakeup bench printing each frame's preset error at every corner and at x_ff_hot_rc_high | closed: the bench (24 frames) prints each frame's largest preset error and judges the presets within their steady error (the largest of the last four frames, +1 mV); the wake-up is the first conversion from which codes, flags and presets are right. tt (`signoff sim signoff/gelrange.toml wakeup --corner tt`, commit cd27a76): codes and flags from conversion 7, presets from 14, 15.17 us from the supply ramp (14.91 from the reset's release); ss_cold and ff_hot (`signoff sim signoff/gelrange.toml wakeup --corner ss_cold,ff_hot -j 2`) and x_ff_hot_rc_high (`signoff sim records/crossings.toml wakeup --corner x_ff_hot_rc_high`), commit 8dd50d3's circuits: ss_cold codes from 8, presets from 17 (~420 mV in frames 1 to 8, 67 mV in 9 to 12, 23.4 in 13, 6.18 in 14 to 16 against a steady 4.78 mV), 18.17 us (17.91 from reset); ff_hot codes from 4, presets from 13 (~394 mV in 1 to 6, 31 in 7 and 8, 12.2 to 14.6 in 9 to 12, steady 12.0 mV), 14.17 us (13.91); x_ff_hot_rc_high, the VCM buffer's slowest start: codes from 8, presets from 17 (~367 mV in 1 to 8, 67 in 9 to 12, 18.4 in 13, 9.0 to 10.1 in 14 to 16, steady 7.13 mV), 18.17 us (17.91). The presets come right in steps: an idle CDAC is preset again only after its own conversion or at the refresh every eighth frame, so the figure moves by a frame at a time. At ff_hot an idle CDAC's preset drifts ~0.8 mV a frame between refreshes (frames 17 to 20: 9.5 to 12.0 mV). Before R23 the datasheet gave 8.2 / 9.2 / 5.2 us, codes and flags only, on the schematic array. No power-down mode, so no start-up boost |
 | R24, R25 | at ff_hot CDAC1's and CDAC3's codes sit 1 to 2 codes off a static-weight model and the code steps backwards across the range flip at +VREF/3 | the staircase bench's boundary_step_lsb at every corner (not built) | open, narrowed by probe decks at ff_hot (not committed; notes, design failures, R24): the DAC's steps and the sampled values of CDAC1 and CDAC2 agree within 0.05 LSB, and idle-switch and bootstrap leakage is under 0.07 mV a conversion; the main comparator's last decisions do not follow residues under ~0.7 mV, because its turn-on kicks both top plates ~12 mV and the plates' unequal bottom-plate paths turn that into a pattern-dependent differential move (+0.39 / +0.57 mV at codes 596 / 678, ~0 at 512, 0.3 ns after cclk rises) inside its ~1 ns decision; sarcmp alone, on ideal plates, decides every residue from -1.0 to +1.0 mV by its sign. Fix not built (signoff/pending, boundary_step) |

@@ -628,7 +628,7 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   corner, about a third of a conversion's points.
 - Fix: CLK from a B source with 1 ns raised-cosine edges and the same mid-level crossings, and one
   breakpoint 20 ps after each crossing (a PWL source that drives only a resistor), so that the
-  logic sees every edge 20 ps after its crossing (benches/fixture.sp, every whole-converter deck).
+  logic sees every edge at most 20 ps after its crossing (benches/fixture.sp, every converter deck).
   The smooth clock without those breakpoints cut 29 % of the points and 13 % of the CPU but left
   each edge to reach the logic at the first time point after its crossing, up to 5 ns late in the
   quiet cycles.
@@ -641,7 +641,7 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   | the same, reltol 1e-4 | 1,461 at ff_hot | - / - / 1.842, the same codes | - |
   | the same with `.option bypass=1` | 640 at tt; 1,389 for ss_cold and ff_hot | 0.816 / 0.781 / 1.842 | - |
   | pulse clock with bypass | 2,549 for the three | 0.816 / 0.781 / 2.249 | 1.968, model_diff_lsb 2 |
-  | edges seen 20 ps after the crossing (taken) | 874 at ff_hot | - / - / 1.632 | 1.516, 2,777 CPU-s |
+  | edges seen at most 20 ps after the crossing (taken) | 874 at ff_hot | - / - / 1.632 | 1.516, 2,777 CPU-s |
   | the same with bypass | 2,197 for the three | 0.816 / 0.781 / 1.842 | 2.097 (below) |
   At tt every convert code stayed; at ss_cold only Vd = 0 exactly (on a transition) moved. At
   ff_hot the figure reads 1.63 to 2.25 LSB over these settings, nine codes of twenty moving by
