@@ -23,9 +23,10 @@ by a `signoff sim` command were made on the commit they name.
 ![layout of the CDAC array](cdac_array_layout.png)
 
 `.ci/run` on a clean clone of commit 892a209 (its circuits, logic and models are this text's; its
-bench clock reaches the logic at most 20 ps after each crossing, notes, design failures, "CI over its
-7,200 s again") gave every figure of the table below that a row judges, each row met (both configurations
-SIGNOFF PASS); the controller's power from a VCD (535 uW) comes only from the run its line names.
+bench clock reaches the logic at most 20 ps after each crossing, notes, design failures, "CI over
+its 7,200 s again") gave every figure of the table below that a row judges, each row met (both
+configurations SIGNOFF PASS); the controller's power from a VCD (535 uW) comes only from the run
+its line names.
 
 ## The specification's rows
 
