@@ -661,8 +661,8 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
   array extracted, trim words 16, RPS, DC levels stepped at cycle 25.5 as the tester does, frames
   alternating between CDAC2 (395.4 to 396.3 mV) and CDAC1 (405.0 to 405.9 mV); CMPP, CMPN, the
   top plates and sarcmp's internal nodes written out; the comparator input read 0.5 ns before
-  each cclk rise. Runs on the bench clock of commit 892a209; the first three with bypass (commit
-  296def6), the last without.
+  each cclk rise. Five runs on the bench clock of commit 892a209: the first four with bypass (the
+  fixture of commit 296def6), the fifth (the same levels as the fourth) without.
 - The DAC is not the path: the step of every decision matches between CDAC1 and CDAC2 frames
   within 0.05 mV (525.5, 261.8, 130.8, 65.4, 32.7, 16.4, 8.2, 4.1, 2.03 mV), and the analog value
   after ten decisions (the code plus the last residue over the LSB step) lies on one line over
