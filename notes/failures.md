@@ -672,8 +672,8 @@ switched-capacitor front end tried below decided (1.2, 1.2) right, but it is not
 - The comparator is: the last decision does not follow the residue's sign below ~0.7 mV. Without
   bypass: residues -0.72, -0.46, -0.21 mV (CDAC2) decide 1, 1, 0 and -0.56, -0.30, -0.05 mV
   (CDAC1) decide 1, 1, 0; with bypass the same levels gave other decisions (CDAC2 monotonic about
-  -0.4 mV, CDAC1 1, 1, 0, 0 up to +0.13 mV). With bypass, a 5.3 pF probe capacitor on each of CMPP and CMPN
-  halved the residues and still left a CDAC1 decision of 0 at +0.10 mV.
+  -0.4 mV, CDAC1 1, 1, 0, 0 up to +0.13 mV). With bypass, a 5.3 pF probe capacitor on each of CMPP
+  and CMPN halved the residues and still left a CDAC1 decision of 0 at +0.10 mV.
 - What the internal nodes show (no bypass, 405.3 and 405.6 mV): the clock edge lifts DP and DN to
   2.39 V (VDDA 1.98) through the reset devices, the pair's turn-on pulls the inputs' common mode
   by ~28 mV, and the input difference moves by +0.24 to +0.47 mV in the first 0.4 ns, the same in
