@@ -184,7 +184,8 @@ The bench clock of commit 892a209 (no pulse source's breakpoints) takes 12 % of 
 deck's CPU away: a 2.4 us copy of the power deck at tt took 75.4 CPU-s and 11,966 Newton
 iterations against 85.7 and 13,596 with the pulse clock, side by side under CI's load here; the
 same deck took 58.5 to 72.6 CPU-s alone on the pulse clock, ~22 to 28 CPU-s a conversion on this
-machine (section Testbenches). Earlier runs: notes/history.md.
+machine (section Testbenches). `.ci/run` of commit 126e36b (comments and docs since) passed again in
+3,826 s with every figure the same. Earlier runs: notes/history.md.
 
 ## Open
 

@@ -276,3 +276,8 @@ controller's figures as before. Four probe decks of one ngspice each ran beside 
 check's timeline (run folders' times): convert 980 to 1,000 s, peak 2,005 to 2,094 s, staircases
 2,105 to 2,150 s each (ss_cold and ff_hot from 980 s), trim samples ~1,100 s each, model runs
 ~100 s each, power 754 s from 2,595 s, alone for its last ~180 s.
+
+Clean-clone CI of commit 126e36b (892a209's circuits and benches; comments, docs and pending
+since): `.ci/run`, empty HOME, rc 0 in 3,826 s; both configurations SIGNOFF PASS, the converter's
+spec 14 of 14 in 3,325 s, faults 3 of 3 in 444 s; every figure of report.json equal to commit
+892a209's. Nothing else ran beside it.
