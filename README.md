@@ -6,8 +6,10 @@ Range Pre-selection Sampling (RPS) keeps three CDACs, each preset to one third o
 before each sample two small range comparators choose the CDAC whose preset lies nearest the
 input, so the driver charges the sampling capacitor through about a sixth of the range instead of
 a half. The specification asks for at least half the peak current of conventional sampling; the
-converter draws about a third. Every CDAC converts the full range, so a wrong range choice costs
-input current, never the code.
+converter draws about 40 % of it (ratio 2.48 at the peak bench's phases, CI on commit 892a209),
+and more where a range boundary is crossed just after the range decision (ratio about 2.3, the
+estimate in signoff/pending, r20_peak). Every CDAC converts the full range, so a wrong range
+choice costs input current, never the code.
 
 Inputs swing 0 to VREF (1.2 V) per side around VREF/2; one 1.62 to 1.98 V supply on two pins
 (VDDA, VDDD), -40 to 125 C; a 32 MHz clock from the system, 32 cycles a conversion; two 5-bit
@@ -78,7 +80,7 @@ array's extraction in the converter, the other blocks schematic; "model": the re
 | peak ratio, conventional / RPS | 2.475 | 2.484 | 2.506 | | peak, extracted (limit >= 2.0) |
 | analog power (VDDA and VREF), 1.8 V, 27 C | | 37.9 | | uW | power, extracted (limit 50) |
 | controller power, 32 MHz | | 497 | | uW | the flow's power report, default activity |
-| DNL, largest after trim, 5 mismatch samples a corner | 0.210 | 0.217 | 0.224 | LSB | model (limit 0.9) |
+| DNL, largest after trim, 5 mismatch samples a corner | 0.210 | 0.217 | 0.224 | LSB | model (limit 0.9); the model takes each DAC step as settled (signoff/pending, model_dac_settling), so at ss_cold, where bit 4 has not settled at the next decision, the converter's DNL is higher than this figure |
 | SNDR, 467 kHz, -0.5 dBFS, the lowest of 5 samples a corner | 58.63 | 59.88 | 60.28 | dB | model (limit 54, stretch 57) |
 | INL, 32 DC levels after trim, endpoint line | 0.871 | 0.871 | 1.516 | LSB | staircase, extracted (limit 2) |
 | gain mismatch between CDACs after trim, ss_cold, 3 samples | | 0.041 | | LSB | trim, extracted (limit 0.5) |
@@ -99,7 +101,7 @@ clock.
 | row | limit | figure | source |
 |---|---|---|---|
 | function_tt, function: largest code error, DC levels from power-up | <= 3 LSB | 0.974 / 0.781 / 1.632 LSB | convert, extracted, CI on commit 892a209 |
-| peak_ratio (stretch peak_ratio_stretch) | >= 2.0 (2.4) | 2.484 / 2.475 / 2.506, stretch met | peak, extracted, CI on commit 892a209 |
+| peak_ratio (stretch peak_ratio_stretch) | >= 2.0 (2.4) | 2.484 / 2.475 / 2.506, stretch met at the bench's phases, failing (about 2.3) where a range boundary is crossed just after the range decision (signoff/pending, r20_peak) | peak, extracted, CI on commit 892a209 |
 | analog_power, 1.8 V, 27 C | <= 50 uW | 37.95 uW | power, extracted, CI on commit 892a209 |
 | staircase_inl, 32 levels after trim | <= 2 LSB | 0.871 / 0.903 / 1.516 LSB (quantisation 0.645 / 0.613 / 0.935 of it: tester.staircase_floor on that run's codes) | staircase, extracted, CI on commit 892a209 |
 | gain_mismatch, ss_cold, 3 samples | <= 0.5 LSB | 0.041 / 0.041 / 0.041 LSB | trim, extracted, CI on commit 892a209 |

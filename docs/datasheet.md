@@ -4,8 +4,10 @@
 radio receiver. Range Pre-selection Sampling (RPS) keeps three CDACs preset to the thirds of the
 input range and lets two range comparators choose, before each sample, the CDAC whose preset lies
 nearest the input: the baseband driver then charges the sampling capacitor through about a sixth
-of the range instead of a half, and its peak current falls by about three. Every CDAC converts the
-full range, so a wrong range choice costs input current, never the code.
+of the range instead of a half, and its peak current falls by about 2.5 (peak bench, CI on commit
+892a209), and by about 2.3 where a range boundary is crossed just after the range decision (an
+estimate: signoff/pending, r20_peak). Every CDAC converts the full range, so a wrong range choice
+costs input current, never the code.
 
 Every figure below names the run that made it and what it simulated:
 - "extracted": the whole converter with the drawn CDAC array's extraction (C only) in all six
@@ -32,10 +34,10 @@ its line names.
 
 | row | limit | figure (tt / ss_cold / ff_hot) | margin, worst | run |
 |---|---|---|---|---|
-| peak input current, conventional over RPS, full-scale sine near Nyquist, 1 kOhm a side | >= 2.0 (stretch 2.4) | 2.484 / 2.475 / 2.506 | 0.475 (stretch met) | peak, extracted, CI on commit 892a209 |
+| peak input current, conventional over RPS, full-scale sine near Nyquist, 1 kOhm a side | >= 2.0 (stretch 2.4) | 2.484 / 2.475 / 2.506 | 0.475 (stretch met at the bench's phases, failing (about 2.3) where a range boundary is crossed just after the range decision (signoff/pending, r20_peak)) | peak, extracted, CI on commit 892a209 |
 | 32 DC levels after trim, largest distance from the endpoint line | <= 2 LSB | 0.871 / 0.903 / 1.516 LSB (of which an ideal quantiser of the same gain and offset scores 0.645 / 0.613 / 0.935: tester.staircase_floor) | 0.48 LSB | staircase, extracted, CI on commit 892a209 |
 | gain mismatch between the CDACs after trim, ss_cold, 3 fixed-seed mismatch samples | <= 0.5 LSB | 0.041 LSB in each of the 3 samples, both words at 16 | 0.46 LSB | trim, extracted, CI on commit 892a209 |
-| largest \|DNL\| after trim, 5 fixed-seed mismatch samples a corner | <= 0.9 LSB | 0.217 / 0.224 / 0.210 LSB (the largest of each corner's five samples) | 0.68 LSB | model, CI on commit 892a209 |
+| largest \|DNL\| after trim, 5 fixed-seed mismatch samples a corner | <= 0.9 LSB | 0.217 / 0.224 / 0.210 LSB (the largest of each corner's five samples); the model takes each DAC step as settled (signoff/pending, model_dac_settling), so at ss_cold, where bit 4 has not settled at the next decision, the converter's DNL is higher than this figure | 0.68 LSB | model, CI on commit 892a209 |
 | SNDR near Nyquist (467 kHz, -0.5 dBFS), 5 samples a corner | >= 54 dB (stretch 57) | 59.88 / 60.28 / 58.63 dB (the lowest of five; up to 59.98 / 60.50 / 58.96) | 4.6 dB (stretch met) | model, CI on commit 892a209 |
 | analog power, VDDA and VREF, 1.8 V, 27 C, 1 MS/s | <= 50 uW | 37.95 uW (VDDA 22.46, VREF 15.49; VDDD 3.24 apart) | 12.05 uW | power, extracted, CI on commit 892a209 |
 | the model against the transistors, 32-level staircase after trim, tt | <= 1 LSB | 1 LSB; 2 LSB at ss_cold, where no row judges it (signoff/pending, model_dac_settling) | 0 | staircase, extracted and model, CI on commit 892a209 |
