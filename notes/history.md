@@ -286,6 +286,6 @@ Clean-clone CI of commit 061987d (892a209's circuits and benches; README and dat
 since): `.ci/run`, empty HOME, rc 0 in 6,280 s wall (45,313 CPU-s user); both configurations
 SIGNOFF PASS, the converter's spec 14 of 14 in 5,360 s, faults 3 of 3 in 801 s; the worst
 figures of report.json equal to commit 892a209's (convert 1.632, peak ratio 2.475, staircase
-1.516 LSB, gain mismatch 0.0413, DNL 0.224, SNDR 58.63 dB, power 37.95 uW, model_diff 1, setup
+1.516 LSB, gain mismatch 0.0413, DNL 0.224, SNDR 58.63 dB, power 37.95 uW, model_agreement 1, setup
 +0.37 / hold +0.16 ns, 497 uW). Nothing of this project ran beside it; why it took 1.7 times
 commit 126e36b's 3,826 s was not looked into.
